@@ -6,13 +6,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := pixel row_drv col_sink col_bias rows_load sh ota tgate strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS      := $(LAYOUTS:%=build/layout/%.gds)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists read test pytest review clean
+.PHONY: all build netlists layout read test pytest review clean
 
 all: read
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Drawn cells
+# Each script runs from the project root and writes build/layout/CELL.gds.
+# Magic exits 0 when a script stops on an error, so the GDS is checked.
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout of $* wrote no GDS, see build/layout/$*.log"; exit 1; }
 
 include rtl/rtl.mk
 
@@ -38,7 +52,7 @@ test: build
 pytest:
 	python3 -m pytest -q tests
 
-# Design-review runs, outside CI; docs/review.md records their figures
+# Design-review runs, outside CI; doc/review.md records their figures
 SIM := signoff sim signoff/column.toml
 review: build
 	bash benches/review/gmin_sweep.sh

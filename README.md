@@ -60,8 +60,8 @@ The verdict of that run is SIGNOFF OPEN: every row that fails is on the pending 
 sequencer's own bench, reset test and flow are not built yet; the drawn pixel and S/H come before them.
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints. The design-review findings and their runs are in `docs/review.md`; design failures and their fixes are in
-`docs/failures.md`.
+prints. The design-review findings and their runs are in `doc/review.md`; design failures and their fixes are in
+`doc/failures.md`.
 
 ## 3. Use
 
@@ -94,4 +94,4 @@ and the sky130A kit under `$PDK_ROOT`.
 | `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts |
 | `signoff/` | column.toml, column.limits.toml (locked copy), pending |
 | `tests/` | pytest of the measurement scripts, `seq/` (restart-rule bench), `faults/` (planted faults) |
-| `doc/`, `docs/` | design review table; review runs, failures |
+| `doc/` | design-review record, review table, failures |
