@@ -11,7 +11,7 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout read test pytest review clean
+.PHONY: all build netlists layout read test pytest review crossings mismatch clean
 
 all: read
 
@@ -65,6 +65,13 @@ review: build
 	$(SIM) cds_lin --corner tt --at nprecond=8
 	$(SIM) motion --corner ff_hot --at extra=1 --samples 0
 	$(SIM) flush_first --corner tt
+
+# Corner crossings and mismatch, outside CI; doc/review.md records their figures
+crossings: build
+	bash benches/review/crossings.sh
+
+mismatch: build
+	for c in tt ss_cold ff_hot; do signoff sim signoff/dev_mismatch.toml strongarm_offset --corner $$c; done
 
 clean:
 	rm -rf build
