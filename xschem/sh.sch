@@ -137,20 +137,26 @@ C {devices/lab_pin.sym} 1280 160 0 0 {name=l30 lab=S2B}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l31 lab=COL}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l32 lab=VDD}
 T {same as MPS1} 1240 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 420 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 420 0 0 {name=C1A model=cap_mim_m3_1 W=9 L=13.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 390 0 1 {name=l33 lab=H1}
 C {devices/lab_pin.sym} 100 450 0 1 {name=l34 lab=VSS}
-T {0.5 pF: kT/C 90 uV; own mismatch draw} 40 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 420 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 420 0 0 {name=C1B model=cap_mim_m3_1 W=9 L=13.42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 390 0 1 {name=l53 lab=H1}
+C {devices/lab_pin.sym} 260 450 0 1 {name=l54 lab=VSS}
+T {C1 = two 9 x 13.42 units, 0.5 pF: kT/C 90 uV; own mismatch draws} 40 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 420 0 0 {name=C2A model=cap_mim_m3_1 W=9 L=13.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 390 0 1 {name=l35 lab=H2}
 C {devices/lab_pin.sym} 500 450 0 1 {name=l36 lab=VSS}
-T {0.5 pF, separate device from C1} 440 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 420 0 0 {name=C2B model=cap_mim_m3_1 W=9 L=13.42 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 390 0 1 {name=l55 lab=H2}
+C {devices/lab_pin.sym} 660 450 0 1 {name=l56 lab=VSS}
+T {C2 = two units, separate devices from C1; one ABBA stack with dummies} 440 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 420 0 0 {name=MSF1
 W=50
 L=1
-nf=1
+nf=2
 mult=1
-ad=14.5 as=14.5 pd=100.58 ps=100.58
+ad=7.25 as=14.5 pd=50.58 ps=101.16
 nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -159,13 +165,13 @@ C {devices/lab_pin.sym} 920 450 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 880 420 0 0 {name=l38 lab=H1}
 C {devices/lab_pin.sym} 920 390 0 1 {name=l39 lab=OUT1}
 C {devices/lab_pin.sym} 920 420 0 1 {name=l40 lab=OUT1}
-T {lvt 50/1: Vsg 0.49 V at 8 uA; W*L 50 um2, pair sigma 2.2 mV; own well on OUT1} 840 475 0 0 0.2 0.2 {}
+T {lvt 50/1 (two 25 um fingers): Vsg 0.49 V at 8 uA; W*L 50 um2, pair sigma 2.2 mV; own well on OUT1} 840 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 420 0 0 {name=MSF2
 W=50
 L=1
-nf=1
+nf=2
 mult=1
-ad=14.5 as=14.5 pd=100.58 ps=100.58
+ad=7.25 as=14.5 pd=50.58 ps=101.16
 nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -178,9 +184,9 @@ T {matches MSF1, in its own well on OUT2} 1240 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 680 0 0 {name=MLD1
 W=64
 L=2
-nf=4
+nf=2
 mult=1
-ad=9.28 as=13.92 pd=65.16 ps=97.74
+ad=9.28 as=18.56 pd=64.58 ps=129.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -189,13 +195,13 @@ C {devices/lab_pin.sym} 120 710 0 1 {name=l45 lab=OUT1}
 C {devices/lab_pin.sym} 80 680 0 0 {name=l46 lab=VBP}
 C {devices/lab_pin.sym} 120 650 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 120 680 0 1 {name=l48 lab=VDD}
-T {4 VBP units (16/2 fingers): 8 uA, Vdsat 0.09 V} 40 735 0 0 0.2 0.2 {}
+T {4 VBP units (two 32/2 fingers): 8 uA, Vdsat 0.09 V} 40 735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 680 0 0 {name=MLD2
 W=64
 L=2
-nf=4
+nf=2
 mult=1
-ad=9.28 as=13.92 pd=65.16 ps=97.74
+ad=9.28 as=18.56 pd=64.58 ps=129.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
