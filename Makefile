@@ -11,7 +11,7 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout read test pytest review crossings mismatch clean
+.PHONY: all build netlists layout pictures read test pytest review crossings mismatch clean
 
 all: read
 
@@ -36,6 +36,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of $* wrote no GDS, see build/layout/$*.log"; exit 1; }
+
+# Layout pictures for the README, committed
+PYTHON_EXE ?= python3
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/pixel.gds layout/pixel.png
+	$(PYTHON_EXE) layout/picture.py build/layout/sh.gds layout/sh.png 200
 
 include rtl/rtl.mk
 
