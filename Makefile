@@ -62,9 +62,9 @@ pytest:
 SIM := signoff sim signoff/column.toml
 review: build
 	bash benches/review/gmin_sweep.sh
-	for c in tt ss_cold ff_hot; do $(SIM) chain_sh --corner $$c; $(SIM) front_read --corner $$c; done
+	for c in tt ss_cold ff_hot; do $(SIM) chain_sh --corner $$c --schematic; $(SIM) front_read --corner $$c; done
 	for c in tt ss_cold ff_hot; do $(SIM) front_dark --corner $$c --at temp=70; done
-	$(SIM) front_hold --corner tt --at temp=70
+	$(SIM) front_hold --corner tt --at temp=70 --schematic
 	$(SIM) row --corner ff_hot
 	$(SIM) row --corner ff_hot --at skew_amp=1n
 	$(SIM) row --corner ff_hot --at skew_s2az=1n

@@ -66,7 +66,9 @@ vs2     s2_d    vss     pulse(0 {vdd} {0.96u-tr/2} {tr} {tr} {0.32u-tr} 2u)
 vaz     az_d    vss     pulse(0 {vdd} {0.30u-tr/2} {tr} {tr} {0.98u-tr} 2u)
 vamp    amp_d   vss     pulse(0 {vdd} {1.30u-tr/2} {tr} {tr} {0.36u-tr} 2u)
 vmode   mode_d  vss     pwl(0 0 {4.1u-tr/2} 0 {4.1u+tr/2} {vdd})
-vpd     pd_d    vss     0
+* PD for the first 0.1 us sets the summing-node hold latch, which would
+* otherwise start undecided
+vpd     pd_d    vss     pwl(0 {vdd} 0.1u {vdd} {0.1u+tr} 0)
 rs1     s1_d    s1      1k
 rs2     s2_d    s2      1k
 raz     az_d    az      1k

@@ -2,6 +2,8 @@
 * ==============================================================================
 * chain_sh.spice: S/H buffer slope and load headroom over COL
 * ==============================================================================
+* The top margin reads the loads' own vdsat, so the bench runs with
+* --schematic: an extracted S/H renumbers its devices.
 
 * COL at reset, per supply: 0.62 V at 1.62 V, about 1.0 V at 1.98 V
 .param col_rst = {0.62 + 1.06*(vdd - 1.62)}

@@ -2,7 +2,10 @@
 * column_harness.spice: column, photodiode, references and sequencer
 * =============================================================================
 * Included by every bench that reads the column. The including deck supplies
-* the sequencer inputs (nodes *_src, see below) and the light current on pdn.
+* the sequencer inputs (nodes *_src, see below) and the light current on pdn,
+* and must hold rst_n_src low until tpower. Benches ramp the light from 0 A
+* by tpower as well: a lit photodiode, forward-biased while the row driver
+* has too little supply to hold TX low, makes the transient crawl at ss_cold.
 *
 *   source node       sequencer input
 *   clk_en_src        clock gate, low parks the clock
@@ -23,16 +26,23 @@
 .param gchain=1.967
 .param vth_hi={vref_dif + 35m*gchain} vth_lo={vref_dif - 35m*gchain}
 
+* ---- power-up ramp ---------------------------------------------------------------
+* The supply, the references and the bias current all rise from 0 V over
+* tpower, so the operating point is the unpowered one and needs no stepping.
+* Benches hold rst_n low until tpower, and the sequencer then keeps the column
+* in power-down until its first row, the flush.
+.param tpower=0.5u
+
 * ---- supply and bias ---------------------------------------------------------
-vdd vdd 0 {vdd}
-ibias vdd ibias dc 2u
+vdd vdd 0 pwl(0 0 {tpower} {vdd})
+ibias vdd ibias pwl(0 0 {tpower} 2u)
 
 * ---- references through 1 kOhm ------------------------------------------------
-vvcm      vcm_src      0 {vcm}
-vvref_cds vref_cds_src 0 {vref_cds}
-vvref_dif vref_dif_src 0 {vref_dif}
-vvth_hi   vth_hi_src   0 {vth_hi}
-vvth_lo   vth_lo_src   0 {vth_lo}
+vvcm      vcm_src      0 pwl(0 0 {tpower} {vcm})
+vvref_cds vref_cds_src 0 pwl(0 0 {tpower} {vref_cds})
+vvref_dif vref_dif_src 0 pwl(0 0 {tpower} {vref_dif})
+vvth_hi   vth_hi_src   0 pwl(0 0 {tpower} {vth_hi})
+vvth_lo   vth_lo_src   0 pwl(0 0 {tpower} {vth_lo})
 rvcm      vcm_src      vcm      1k
 rvref_cds vref_cds_src vref_cds 1k
 rvref_dif vref_dif_src vref_dif 1k

@@ -16,7 +16,7 @@
 * ---- sequencer inputs -------------------------------------------------------------
 * restart ahead of each level's first read, while the clock already runs
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 pulse(0 {vdd} {t0-120n} 2n 2n 30n {tlevel})
@@ -35,7 +35,7 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let vref_cds = 0.45
 let vref_dif = 0.8
 let gchain = 1.967

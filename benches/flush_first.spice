@@ -2,8 +2,9 @@ flush_first: first difference reads after power-up, mid light
 * =============================================================================
 * flush_first.spice: difference error of the first reads after power-up
 * =============================================================================
-* Four difference reads 1 ms apart at constant mid light, from a DC start in
-* which the photodiode sits forward-biased by the light current. The first
+* Four difference reads 1 ms apart at constant mid light, from a power-up in
+* which the light current forward-biases the photodiode. Unlike the other
+* read benches this one keeps the light on from 0 s, which it is there to test. The first
 * three sampled reads print their output error. With the sequencer's flush the
 * first read is the flush row, so the second sampled read is the first whose
 * old value came from a transfer; without it, the first sampled read's
@@ -15,7 +16,7 @@ flush_first: first difference reads after power-up, mid light
 .param tstop={t0 + 3*tframe + 2.6u}
 
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 0
@@ -30,7 +31,7 @@ ilight   pdn 0 {ilight}
 set num_threads=1
 echo "gmin = 1e-16"
 run
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let pd_start = v(pdn)[0]
 echo "photodiode at the DC start: $&pd_start V"
 let nreads = 0

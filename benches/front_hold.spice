@@ -6,6 +6,8 @@ front_hold: floating-diffusion hold drift and junction currents
 * row idle (RST_B high, TX and SEL low); the photodiode starts at 1.1 V.
 * Junction currents come from an operating point with FD held by a source,
 * read per device from its drain junction (ibd) and channel (id).
+* Those are the pixel's own device figures, so the bench runs with
+* --schematic: an extracted pixel renumbers its devices.
 .option gmin=1e-16
 .include photodiode.spice
 

@@ -43,10 +43,8 @@ xsink col_m vbn vbnc 0 col_sink
 * loads
 * S/H stand-in: the two TG inputs and their share of C1/C2 while tracking
 csh col 0 50f
-* row lines: wire estimate
-csel sel 0 20f
-ctx tx 0 20f
-crst rst_b 0 20f
+* Row lines carry no wire estimate, since the ramp's capacitance is inside
+* row_drv and the drawn pixel brings its own wiring.
 * bias loads: sh and ota estimate
 * 16 PMOS units, 8 PMOS cascodes, 8 NMOS units, 4 NMOS cascodes
 xlp dlp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
@@ -72,9 +70,12 @@ foreach light 0 6p 9p 12p
   meas tran col_rst find v(col) at=2.6u
   meas tran col_sig find v(col) at=3.28u
   meas tran fd_rst find v(xpix.fd) at=2.21u
+  meas tran fd_set find v(xpix.fd) at=2.6u
   meas tran pd_end find v(pdn) at=3.28u
   let swing_mv = (col_rst - col_sig)*1000
+  * reset kick 50 ns after RST_I rises, and once settled (the S1 sampling time)
   let kick_mv = (fd_rst - v(vdd)[0])*1000
+  let kick_settled_mv = (fd_set - v(vdd)[0])*1000
 
   * RST_B ramp, 10-90 %
   meas tran trst10 when v(rst_b)=0.1*v(vdd)[0] rise=2
@@ -105,7 +106,7 @@ foreach light 0 6p 9p 12p
   meas tran iddb_act avg i(vddb) from=2.0u to=3.68u
 
   echo "light $light: col_rst = $&col_rst col_sig = $&col_sig swing_mv = $&swing_mv"
-  echo "light $light: kick_mv = $&kick_mv ramp_ns = $&ramp_ns pd_end = $&pd_end"
+  echo "light $light: kick_mv = $&kick_mv kick_settled_mv = $&kick_settled_mv ramp_ns = $&ramp_ns pd_end = $&pd_end"
   echo "light $light: settle_rst_us = $&settle_rst_us settle_sig_ns = $&settle_sig_ns"
   echo "light $light: vbp_settle_us = $&vbp_settle_us vbn_settle_us = $&vbn_settle_us isink = $&isink"
 end

@@ -13,7 +13,8 @@ logic_window: window comparator, flags, offsets, kickback and idle current
 * common-mode limits (VTH_HI = 1.1 V, VTH_LO = 0.55 V). Then VOUT ramps
 * 8 mV across each threshold, up and down, 0.25 mV a clock (CMP every
 * 200 ns, so each clock's reclose has settled), for the decision error of
-* each comparator; then CMP stops for the idle current.
+* each comparator; then CMP stops and PD clears both latches for the idle
+* current. PD is also high for the first 0.5 us, so no latch starts undecided.
 
 .option gmin=1e-16
 .include ../spice/window.spice
@@ -61,6 +62,10 @@ vvth_lo vth_lo_src 0 pwl(0 {th_lo} {t1+8*tr} {th_lo} {t1+8*tr+2n} {cm_top-width}
 vcmp_r cmp_src cmp_mid pulse(0 {vdd} {t1+300n} 1n 1n 19n {tr} 16)
 vcmp_c cmp_mid 0 pulse(0 {vdd} {tramp+100n} 1n 1n 19n 200n 140)
 
+* PD: clears the latches at the start and for the idle current
+vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 36.2u 0 36.202u {vdd})
+rpd pd_src pd 1k
+
 rvout   vout_src   vout   69k
 rvth_hi vth_hi_src vth_hi 1k
 rvth_lo vth_lo_src vth_lo 1k
@@ -69,7 +74,7 @@ rcmp    cmp_src    cmp    1k
 * -----------------------------------------------------------------------------
 * Window and its load
 * -----------------------------------------------------------------------------
-xwindow vout vth_hi vth_lo cmp flag vdd 0 window
+xwindow vout vth_hi vth_lo cmp flag pd vdd 0 window
 * OTA output node: 0.4 pF MIM load plus feedback network (estimate)
 cvout vout 0 0.5p
 * sequencer input bridge and 100 um of wire (estimate)
@@ -86,10 +91,8 @@ let errors = 0
 let failed = 0
 
 * -----------------------------------------------------------------------------
-* Idle supply current, 1 us after the last CMP pulse
+* Idle supply current in power-down, 1 us after the last CMP pulse
 * -----------------------------------------------------------------------------
-* taken after a clocked decision: at the operating point the symmetric
-* output latch sits metastable and draws crowbar current
 let idle = 1e3
 meas tran idle avg i(vdd) from=36.4u to=37.4u
 if idle eq 1e3

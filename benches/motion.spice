@@ -6,11 +6,15 @@ motion: motion flag against true change after 1 ms holds
 * frames at two light levels that calibrate the column's swing per light
 * current in this very run (corner and mismatch sample). The light of every
 * later frame is aimed from that slope at a true change (this frame's fresh
-* signal minus the last one's) of 0, +-7.5, +-66 and +-150 mV, each step taken
+* signal minus the last one's) of 0, -+5, -+66 and -+150 mV, each step taken
 * from a steady frame so that transfer lag stays small. The post script
 * judges each flag by the true change measured on the column line. With
-* extra=1 four more reads aimed at +-20 and +-50 mV follow; they are not
+* extra=1 four more reads aimed at -+20 and -+50 mV follow; they are not
 * judged, and every read prints its VOUT margin to each threshold.
+* Every excursion goes toward more light and then back. At ss_cold the 7 pA
+* base can sit only 70 mV above the dark level on the column line, so a step
+* toward dark clips there. The small steps are aimed at 5 mV because frames
+* at steady light still drift by up to 3 mV.
 .option gmin=1e-16
 .include column_harness.spice
 
@@ -25,7 +29,7 @@ motion: motion flag against true change after 1 ms holds
 
 * ---- sequencer inputs ----------------------------------------------------------------
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 0
@@ -45,18 +49,18 @@ csh2 sh2 0 1n
 * cal: 1 while the light is fixed (R0-R2); ical the fixed light in pA;
 * aim: the cumulative aimed change in volts from R2's fresh signal.
 vcal  cal  0 pwl(0 1 {tl+2*tframe} 1 {tl+2*tframe+0.1u} 0)
-vical ical 0 pwl(0 {ia*1e12} {tl+1*tframe} {ia*1e12} {tl+1*tframe+0.1u} {ib*1e12})
+vical ical 0 pwl(0 0 {tpower} {ia*1e12} {tl+1*tframe} {ia*1e12} {tl+1*tframe+0.1u} {ib*1e12})
 vaim  aim  0 pwl(0 0
-+ {tl+3*tframe}  0     {tl+3*tframe+0.1u}  7.5m
-+ {tl+5*tframe}  7.5m  {tl+5*tframe+0.1u}  0
-+ {tl+7*tframe}  0     {tl+7*tframe+0.1u}  66m
-+ {tl+9*tframe}  66m   {tl+9*tframe+0.1u}  0
-+ {tl+11*tframe} 0     {tl+11*tframe+0.1u} 150m
-+ {tl+13*tframe} 150m  {tl+13*tframe+0.1u} 0
-+ {tl+14*tframe} 0     {tl+14*tframe+0.1u} 20m
-+ {tl+15*tframe} 20m   {tl+15*tframe+0.1u} 0
-+ {tl+16*tframe} 0     {tl+16*tframe+0.1u} 50m
-+ {tl+17*tframe} 50m   {tl+17*tframe+0.1u} 0)
++ {tl+3*tframe}  0      {tl+3*tframe+0.1u}  -5m
++ {tl+5*tframe}  -5m    {tl+5*tframe+0.1u}  0
++ {tl+7*tframe}  0      {tl+7*tframe+0.1u}  -66m
++ {tl+9*tframe}  -66m   {tl+9*tframe+0.1u}  0
++ {tl+11*tframe} 0      {tl+11*tframe+0.1u} -150m
++ {tl+13*tframe} -150m  {tl+13*tframe+0.1u} 0
++ {tl+14*tframe} 0      {tl+14*tframe+0.1u} -20m
++ {tl+15*tframe} -20m   {tl+15*tframe+0.1u} 0
++ {tl+16*tframe} 0      {tl+16*tframe+0.1u} -50m
++ {tl+17*tframe} -50m   {tl+17*tframe+0.1u} 0)
 
 * reads after the flush, for the control section
 vnsampled nsampled 0 {nread - 1}
@@ -76,7 +80,7 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let nsampled = v(nsampled)[0]
 let nfail = 0
 let slope_mv_pa = v(slope)[length(v(slope))-1]*1e-9
@@ -102,12 +106,12 @@ while k <= nsampled
     let vthl = -1
     meas tran vthh find v(vth_hi) when v(vmark)=$&vh fall=$&k
     meas tran vthl find v(vth_lo) when v(vmark)=$&vh fall=$&k
-    let above_mv = 1000*(vout_k - vthh)
-    let below_mv = 1000*(vthl - vout_k)
-    echo "motion margin $&k: VOUT over VTH_HI $&above_mv mV, under VTH_LO $&below_mv mV"
     if vheld < 0 | vfresh < 0 | vflag < 0 | vout_k < 0 | vthh < 0 | vthl < 0
       let nfail = nfail + 1
     else
+      let above_mv = 1000*(vout_k - vthh)
+      let below_mv = 1000*(vthl - vout_k)
+      echo "motion_margin $&k $&above_mv $&below_mv"
       let judged = 0
       if k >= 3 & k <= 14
         let judged = 1

@@ -44,6 +44,7 @@ xsref   vrefs   cfb     AZ     AZN    VDD VSS tgate
 xsfbz   B       inn     AZ     AZN    VDD VSS tgate
 xsin2   out2    csb     AMP    AMPN   VDD VSS tgate
 xsfba   B       cfb     AMP    AMPN   VDD VSS tgate
+xshold  inn     VCM     VSS    VDD    VDD VSS tgate
 
 xcs1    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xcs2    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1

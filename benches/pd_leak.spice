@@ -23,17 +23,17 @@ pd_leak: supply current in power-down after a read
 
 * ---- sequencer inputs: two pulses each ---------------------------------------------------
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe} 2)
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe} 2)
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe} 2)
 vrestart restart_src 0 0
 vmode    mode_src    0 0
 
 * ---- light: a 20 us frame's level for the reads, a 1 ms frame's in the hold ----------------
-ilight pdn 0 pwl(0 {ilight} {t0+tframe+2u} {ilight} {t0+tframe+2.1u} {ihold})
+ilight pdn 0 pwl(0 0 {tpower} {ilight} {t0+tframe+2u} {ilight} {t0+tframe+2.1u} {ihold})
 
 * ---- replica of the sequencer's output buffers, own supply ---------------------------------
-vdd_rep vdd_rep 0 {vdd}
+vdd_rep vdd_rep 0 pwl(0 0 {tpower} {vdd})
 xrep_pd     pd     0 0 vdd_rep vdd_rep rep_pd     sky130_fd_sc_hd__buf_2
 xrep_sel    sel    0 0 vdd_rep vdd_rep rep_sel    sky130_fd_sc_hd__buf_2
 xrep_rst_b  rst_b  0 0 vdd_rep vdd_rep rep_rst_b  sky130_fd_sc_hd__buf_2
@@ -56,7 +56,7 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let nfail = 0
 
 * ---- R1: its s2 fall and PD again; no read after it ----------------------------------
@@ -94,7 +94,7 @@ else
       let idd_na = -1e9*iall
       let idd_buf_na = -1e9*irep
       let idd_col_na = idd_na - idd_buf_na
-      let ibias_over_vdd_mv = 1000*(vbias - v(vdd)[0])
+      let ibias_over_vdd_mv = 1000*(vbias - v(vdd)[length(v(vdd))-1])
       echo "ibias_over_vdd_mv = $&ibias_over_vdd_mv"
       echo "idd_buffers_na = $&idd_buf_na"
       echo "idd_column_na = $&idd_col_na"

@@ -20,14 +20,14 @@ power: column supply power over a difference read
 
 * ---- sequencer inputs: every read requested in difference mode --------------------------
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 0
 vmode    mode_src    0 {vdd}
 
 * ---- light -------------------------------------------------------------------------------
-ilight pdn 0 dc {ilight}
+ilight pdn 0 pwl(0 0 {tpower} {ilight})
 
 .save v(vdd) v(pd) v(s2) v(mode) vdd#branch
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
@@ -38,8 +38,8 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
-let vsup = v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
+let vsup = v(vdd)[length(v(vdd))-1]
 let nfail = 0
 
 * ---- read R2: its s2 fall, then its PD release and PD again -----------------------------

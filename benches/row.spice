@@ -20,17 +20,18 @@ row: full row read in both modes, sequencer co-simulated
 
 * ---- sequencer inputs ----------------------------------------------------------------
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 0
 vmode    mode_src    0 pwl(0 0 {t0+2.5*tframe} 0 {t0+2.5*tframe+2n} {vdd})
 
 * ---- light: step up for R4, back for R5 ------------------------------------------------
-ilight pdn 0 pwl(0 {ilight} {t0+3*tframe+1.5u} {ilight} {t0+3*tframe+1.6u} {ilight+istep}
+ilight pdn 0 pwl(0 0 {tpower} {ilight} {t0+3*tframe+1.5u} {ilight} {t0+3*tframe+1.6u} {ilight+istep}
 + {t0+4*tframe+1.5u} {ilight+istep} {t0+4*tframe+1.6u} {ilight})
 
 .save v(vdd) v(col) v(vout) v(s1) v(s2) v(amp) v(motion) v(vmark) v(fmark)
++ v(xcol.xdiff.inn) v(xcol.xdiff.csb) v(xcol.xdiff.cfb)
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
 .tran 2n {tstop} 0 5u
 
@@ -39,7 +40,7 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let vref_cds = 0.45
 let vref_dif = 0.8
 let gchain = 1.967
@@ -153,5 +154,18 @@ else
   echo "flag_down = $&flag_down"
   echo "errors = $&errors"
 end
+
+* ---- summing node and the plates on it, lowest level after power-up -----------------------
+let vtop = 0.999*v(vdd)[length(v(vdd))-1]
+meas tran tup when v(vdd)=$&vtop rise=1
+meas tran inn_min min v(xcol.xdiff.inn) from=$&tup
+meas tran csb_min min v(xcol.xdiff.csb) from=$&tup
+meas tran cfb_min min v(xcol.xdiff.cfb) from=$&tup
+let inn_min_mv = 1000*inn_min
+let csb_min_mv = 1000*csb_min
+let cfb_min_mv = 1000*cfb_min
+echo "inn_min_mv = $&inn_min_mv"
+echo "csb_min_mv = $&csb_min_mv"
+echo "cfb_min_mv = $&cfb_min_mv"
 .endc
 .end

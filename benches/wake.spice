@@ -25,23 +25,25 @@ wake: CDS output settling from power-down release
 
 * ---- sequencer inputs ----------------------------------------------------------------
 vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
-vrst_n   rst_n_src   0 pwl(0 0 50n 0 52n {vdd})
+vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vrestart restart_src 0 0
 vmode    mode_src    0 0
 
 * ---- light on the power-cycled column ------------------------------------------------
-ilight pdn 0 dc {ilight}
+ilight pdn 0 pwl(0 0 {tpower} {ilight})
 
 * ---- awake twin: own bias, references and photodiode, PD held low ---------------------
-ibias_a vdd ibias_a dc 2u
-vpd_a      pd_a_src       0 0
-vvcm_a     vcm_a_src      0 {vcm}
-vvref_cds_a vref_cds_a_src 0 {vref_cds}
-vvref_dif_a vref_dif_a_src 0 {vref_dif}
-vvth_hi_a  vth_hi_a_src   0 {vth_hi}
-vvth_lo_a  vth_lo_a_src   0 {vth_lo}
+* PD follows the supply ramp and falls 0.1 us after it, so the twin also
+* starts from power-down.
+ibias_a vdd ibias_a pwl(0 0 {tpower} 2u)
+vpd_a      pd_a_src       0 pwl(0 0 {tpower} {vdd} {tpower+0.1u} {vdd} {tpower+0.102u} 0)
+vvcm_a     vcm_a_src      0 pwl(0 0 {tpower} {vcm})
+vvref_cds_a vref_cds_a_src 0 pwl(0 0 {tpower} {vref_cds})
+vvref_dif_a vref_dif_a_src 0 pwl(0 0 {tpower} {vref_dif})
+vvth_hi_a  vth_hi_a_src   0 pwl(0 0 {tpower} {vth_hi})
+vvth_lo_a  vth_lo_a_src   0 pwl(0 0 {tpower} {vth_lo})
 rpd_a      pd_a_src       pd_a       1k
 rvcm_a     vcm_a_src      vcm_a      1k
 rvref_cds_a vref_cds_a_src vref_cds_a 1k
@@ -51,7 +53,7 @@ rvth_lo_a  vth_lo_a_src   vth_lo_a   1k
 xcola vdd 0 ibias_a pdn_a pd_a sel tx rst_b s1 s2 az amp cmp mode
 + vcm_a vref_cds_a vref_dif_a vth_hi_a vth_lo_a vout_a flag_a col_a column
 xpd_a pdn_a 0 photodiode
-ilight_a pdn_a 0 dc {ilight}
+ilight_a pdn_a 0 pwl(0 0 {tpower} {ilight})
 * flag load: the sequencer input it would drive
 cflag_a flag_a 0 20f
 
@@ -64,7 +66,7 @@ set num_threads=1
 echo "gmin = 1e-16"
 run
 
-let vh = 0.5*v(vdd)[0]
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let nfail = 0
 
 * ---- read R2: its s2 and AMP falls, then its PD release ------------------------------

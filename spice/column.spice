@@ -28,9 +28,6 @@ xbias IBIAS pd_buf VBN VBNC VBP VBPC VDD VSS col_bias
 * active row and its drivers
 xdrv  sel_buf tx_buf rst_buf SEL TX RST_B VDD VSS row_drv
 xpix  VDD VSS PDN TX RST_B SEL COL pixel
-crow_sel SEL VSS 50f    $ wire estimate: row select line
-crow_tx  TX  VSS 50f    $ wire estimate: transfer line
-crow_rst RST_B VSS 50f  $ wire estimate: reset line
 
 * column line
 xrows COL VDD VSS rows_load
@@ -43,5 +40,5 @@ xsh   COL s1_buf s2_buf OUT1 OUT2 VBP pd_buf VDD VSS sh
 xdiff OUT1 OUT2 az_buf amp_buf mode_buf VCM VREF_CDS VREF_DIF VOUT pd_buf VBN VBNC VBP VBPC VDD VSS sc_diff
 
 * window comparator
-xwin  VOUT VTH_HI VTH_LO cmp_buf FLAG VDD VSS window
+xwin  VOUT VTH_HI VTH_LO cmp_buf FLAG pd_buf VDD VSS window
 .ends column

@@ -39,6 +39,16 @@ xsfbz   VOUT   inn      az_f   az_n   VDD VSS tgate
 xsin2   OUT2   csb      amp_e  amp_n  VDD VSS tgate
 xsfba   VOUT   cfb      amp_e  amp_n  VDD VSS tgate
 
+* ---- summing-node hold ------------------------------------------------------------
+* With every switch open INN floats with the plates of Cs and Cf. At wake VBN
+* settles before VBP, the sinks pull the OTA's tail down through the input
+* pair and the tail drags INN below ground. A NOR latch, set by PD and cleared
+* when AZ closes the loop, holds INN at VCM over power-down and wake. AMP
+* clears it too, so that a static amplify configuration has one state.
+xhold1  AZ     AMP      hold_n VSS VSS VDD VDD hold sky130_fd_sc_hd__nor3_1
+xhold2  PD     hold     VSS VSS VDD VDD hold_n sky130_fd_sc_hd__nor2_1
+xshold  inn    VCM      hold   hold_n VDD VSS tgate
+
 * ---- capacitors: 3 equal units, Cs = 2 units, Cf = 1 ------------------------------
 * 10 x 10 um units (about 0.21 pF): kT/C of Cs 100 uV, gain set by unit ratio.
 * c0 (top plate) on the summing node INN, bottom plates on driven nodes.

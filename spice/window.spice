@@ -2,11 +2,19 @@
 * window.spice: window comparator on the differencing output
 * =============================================================================
 
-.subckt window VOUT VTH_HI VTH_LO CMP FLAG VDD VSS
+.subckt window VOUT VTH_HI VTH_LO CMP FLAG PD VDD VSS
 
 * above and below the window; each samples its inputs before it fires
 xabove VOUT   VTH_HI CMP above VDD VSS strongarm
 xbelow VTH_LO VOUT   CMP below VDD VSS strongarm
+
+* decisions cleared in power-down
+* Each latch output is pulled low while PD is high, so that both latches
+* leave power-up and every wake with FLAG low, never in a state left by the
+* supply ramp. The StrongARM is precharged then, so the NOR latch behind it
+* follows without a fight.
+xmclr1 above PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclr2 below PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold decoupling: 1 pF MIM each, 22 x 22 um
 * holds a threshold against a sampling switch's charge and the hold

@@ -101,3 +101,63 @@ def test_short_record_line_fails(tmp_path):
     log.write_text("motion_read 1 1 0.5 0.5\n")
     with pytest.raises(RecordError, match="has 4 values"):
         read_records(log, "motion_read", 5)
+
+
+# ---- margins at the decision ---------------------------------------------------------
+
+
+def margin_records(pairs):
+    """(above, below) in mV for frames 1, 2, ..."""
+    return [(frame, above, below) for frame, (above, below) in enumerate(pairs, 1)]
+
+
+def test_margins_known_answer():
+    records = reads([61, 0, -61, 9], [1, 0, 1, 0])
+    # +61: 40 mV over VTH_HI; 0: 50 and 60 mV inside; -61: 30 mV under VTH_LO; 9: 20 and 90 mV inside
+    pairs = [(40, -180), (-50, -60), (-170, 30), (-20, -90)]
+    assert motion.margins(records, margin_records(pairs)) == ((3, 30), (4, 20))
+
+
+def test_margins_are_millivolts_and_signed():
+    records = reads([61, 0], [0, 1])
+    # a must-flag read inside the window and a clear read outside it give negative margins
+    assert motion.margins(records, margin_records([(-10, -120), (5, -140)])) == ((1, -10), (2, -5))
+
+
+def test_margin_picks_the_worst_in_either_order():
+    records = reads([61, 61, 0, 0], [1, 1, 0, 0])
+    pairs = [(40, -100), (25, -100), (-30, -40), (-50, -45)]
+    assert motion.margins(records, margin_records(pairs)) == ((2, 25), (3, 30))
+    swapped = [pairs[1], pairs[0], pairs[3], pairs[2]]
+    assert motion.margins(records, margin_records(swapped)) == ((1, 25), (4, 30))
+
+
+def test_margin_of_a_judged_read_missing_fails():
+    records = reads([61, 0], [1, 0])
+    with pytest.raises(RecordError, match="no margin record"):
+        motion.margins(records, margin_records([(40, -100)]))
+
+
+def test_margin_recorded_twice_fails():
+    records = reads([61], [1])
+    with pytest.raises(RecordError, match="twice"):
+        motion.margins(records, [(1, 40, -100), (1, 41, -100)])
+
+
+def test_main_prints_margins(tmp_path, monkeypatch, capsys):
+    lines = [f"motion_read {' '.join(str(value) for value in record)}" for record in reads([61, 0], [1, 0])]
+    lines += ["motion_margin 1 40 -180", "motion_margin 2 -50 -60"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    motion.main()
+    out = capsys.readouterr().out
+    assert "margin_set_mv = 40.00" in out
+    assert "margin_clear_mv = 50.00" in out
+
+
+def test_main_without_margins_fails(tmp_path, monkeypatch):
+    lines = [f"motion_read {' '.join(str(value) for value in record)}" for record in reads([61, 0], [1, 0])]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(RecordError, match="motion_margin"):
+        motion.main()

@@ -201,7 +201,16 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l51 sig_type=std_logic lab=RSTS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {starves the rise to a ramp of 20 ns or more on the row line} 60 820 0 0 0.2 0.2 {}
+T {starves the rise into CRMP to a ramp of about 80 ns at tt} 60 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 780 0 0 {name=CRMP
+model=cap_mim_m3_1
+W=4
+L=4
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l53 sig_type=std_logic lab=RST_B}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l54 sig_type=std_logic lab=VSS}
+T {sets the ramp, since one drawn column's reset line has only a few fF; 4 x 4 um turns the reset off before TX at ss and 70 C (5 x 5 left it conducting, 29 mV of hold error) and keeps the kick under 25 mV 50 ns after reset} 480 820 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=SEL_I}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=TX_I}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=RST_I}

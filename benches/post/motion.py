@@ -12,6 +12,11 @@ flag the sequencer gave (0 or 1).
 The true change of a read is this frame's fresh signal minus the previous
 frame's. The held value is not used: a held value that drifted is exactly the
 error that a false flag must show, so the judgement never trusts it.
+
+Each 'motion_margin FRAME ABOVE BELOW' record gives VOUT over VTH_HI and
+VTH_LO over VOUT at the decision, in millivolts. A read that must flag has
+the larger of the two as its margin, one that must stay clear the smaller
+one negated, so a positive margin is always a correct decision with room.
 """
 
 try:
@@ -65,13 +70,43 @@ def judge(records):
     return missed, false_flags
 
 
+def margins(records, margin_records):
+    """Worst margin in mV (frame, margin) of the reads that must flag and of those that must stay clear."""
+    by_frame = {}
+    for frame, above, below in margin_records:
+        if frame != int(frame) or int(frame) in by_frame:
+            raise RecordError(f"margin of frame {frame:g} is not a whole frame number or is recorded twice")
+        by_frame[int(frame)] = (above, below)
+    worst_set = worst_clear = None
+    for frame, change, _ in true_changes(records):
+        if frame not in by_frame:
+            raise RecordError(f"frame {frame} is judged but has no margin record")
+        above, below = by_frame[frame]
+        if abs(change) >= SET_MV:
+            margin = max(above, below)
+            if worst_set is None or margin < worst_set[1]:
+                worst_set = (frame, margin)
+        elif abs(change) <= CLEAR_MV:
+            margin = -max(above, below)
+            if worst_clear is None or margin < worst_clear[1]:
+                worst_clear = (frame, margin)
+    return worst_set, worst_clear
+
+
 def main():
-    records = read_records(run_log(), "motion_read", 5)
+    log = run_log()
+    records = read_records(log, "motion_read", 5)
     for frame, change, flag in true_changes(records):
         print(f"motion frame {frame}: true change {change:+.2f} mV, flag {int(flag)}")
     missed, false_flags = judge(records)
+    worst_set, worst_clear = margins(records, read_records(log, "motion_margin", 3))
     print(f"missed = {missed}")
     print(f"false_flags = {false_flags}")
+    for name, worst in (("set", worst_set), ("clear", worst_clear)):
+        if worst is None:
+            raise RecordError(f"no judged read must {'flag' if name == 'set' else 'stay clear'}")
+        print(f"worst {name} margin: frame {worst[0]}")
+        print(f"margin_{name}_mv = {worst[1]:.2f}")
 
 
 if __name__ == "__main__":

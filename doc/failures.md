@@ -113,3 +113,39 @@ signoff notes that the operating point of these benches converged only through n
 The StrongARM's output latch and the window's NOR latch are symmetric and sit undecided with CMP low, so a
 node may start unsettled. The first read after power-up is a flush row in every bench and no figure is taken
 from it; giving the latches a defined start (a node set or a reset) is still to do.
+
+## 20. Hold nodes coupled in the first S/H layout (sh, extracted)
+Each metal4 track of a hold node ran 0.87 um beside the other capacitor's top plates, which gave 3.1 fF from H1
+to H2. H1 took up 0.6 % of H2's step from one row to the next, a 3.9 mV pedestal at zero swing, and the S/H's
+INL was 1.16 % (sh_lin tt, extracted). Fix: capacitor units cut from 10 to 9 um wide and VSS metal4 shields
+between each hold track and the other capacitor. The coupling is 0.036 fF, the INL 0.034 % and the pedestal
+0.13 mV.
+
+## 21. Follower source joined its output only through the guard ring (sh layout)
+The outer source finger of each follower reached OUT only through the ring's local interconnect, a few hundred
+ohms, which LVS cannot see. It showed while the n-well fault was being planted. Fix: metal2 straps join both
+source stripes to OUT.
+
+## 22. Load fingers too far from an n-tap (sh layout)
+The 32 um fingers of the current-source loads reached more than 15 um from the bottom n-tap row (Magic's LU.3).
+Fix: an n-tap strip on the VDD line between the two loads.
+
+## 23. Kit generator's n-well wider than the pixel's well strip (pixel layout)
+The pfet generator draws its own n-well 0.18 um around diffusion and gate contacts, 1.04 to 1.94 um wide, more
+than the 0.84 um strip that the photodiode site leaves (nwell.7). Fix: the reset PMOS is generated without its
+well and gate contacts, its poly contact is drawn outside the strip, and the strip is painted in the top cell.
+Two smaller DRC errors of the first pixel were mended on the way: a poly.2 spacing of 0.065 um between the reset
+gate's end cap and the follower's contact poly (follower moved 0.15 um), and the taps' p+ implant reaching 0.1 um
+past the cell edge (taps raised, VSS rail 0.46 um wide).
+
+## 24. Pixel hold bench sampled the wrong frame (pixel_hold)
+The end of the bench's start phase, with S1 and S2 falling at 0.1 us, counted as a fall, so the bench sampled
+the last normal read instead of the difference read and gave 173 and 301 mV. Fix: the samples are counted from
+the difference frame, and the bench prints no figure unless both fall inside it.
+
+## 25. Held comparator latch flipped in the solver (strongarm_offset)
+With a maximum step of 20 ns, the StrongARM's SR latch flipped between clocks at some seeds, so a trip point
+came 6 mV early and the hysteresis read -12.6 mV (seed 6 at tt). The latch had not decided anything: at a 5 ns
+or 1 ns step the same seed trips at the same place on both ramps (hysteresis 0.07 mV, offsets within 0.07 mV of
+each other). Fix: the bench's maximum step is 5 ns. The column's read benches sample the flag 600 ns after S2,
+in the same read as the decision, so a flip during a long hold would not reach their figures.
