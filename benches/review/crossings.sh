@@ -13,8 +13,10 @@ mkdir -p "$out"
 
 status=0
 for bench in $benches; do
+    # chain_sh and front_hold read device figures, so they run on the schematic
+    case "$bench" in chain_sh|front_hold) flags="--schematic" ;; *) flags="" ;; esac
     for corner in $corners; do
-        signoff sim signoff/dev_crossings.toml "$bench" --corner "$corner" --samples 0 \
+        signoff sim signoff/dev_crossings.toml "$bench" --corner "$corner" --samples 0 $flags \
             --out "$out/$bench.$corner" > "$out/$bench.$corner.log" 2>&1 || status=1
         tail -n 3 "$out/$bench.$corner.log" | head -n 1
     done

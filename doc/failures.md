@@ -26,9 +26,11 @@ the wake budget, but VBP only has to be settled before AZ ends at 1.28 us; COL d
 0.16 us. The wake row is met with 1.40 us at every corner.
 
 ## 5. Reset kick 1 mV over its 25 mV allocation at ff_hot (pixel, D3)
-V(FD) - VDD 50 ns after reset is 20.6, 14.7 and 26.0 mV at tt, ss_cold and ff_hot (front_read). About 14 mV does
-not depend on the ramp (overlap coupling) and the ramp cannot get slower because ss_cold already takes 72 ns of
-the 80 ns difference-mode window. Open: the static difference error it feeds is inside its limit (diff_static).
+V(FD) - VDD 50 ns after reset was 20.6, 14.7 and 26.0 mV at tt, ss_cold and ff_hot (front_read), with the ramp
+of RST_B set by the 50 fF wire estimate on the reset line. About 14 mV does not depend on the ramp (overlap
+coupling). Fix: the ramp now charges a 4 x 4 um MIM inside row_drv (entry 28), and the kick 50 ns after reset is
+15.9, 4.6 and 23.6 mV on the extracted pixel (front_read). Once the ramp has ended it reads 20.7, 15.7 and
+26.0 mV; the static difference error it feeds stays inside its limit (diff_static, pixel_hold).
 
 ## 6. OTA gain (ota)
 The first input pair (lvt 10/0.5) gave 59-61 dB. An lvt 20/1 pair gives 66-68 dB (chain_ota).
@@ -108,11 +110,14 @@ the motion bench started its transient with `uic` and some node kept its zero st
 bench starts from an operating point, with `.ic` only on its own calibration nodes; the offset is then
 +1.1 to +1.8 mV, as in the row bench.
 
-## 19. Operating point reached only by the transient fallback (row, wake, cds_lin; open)
-signoff notes that the operating point of these benches converged only through ngspice's transient fallback.
-The StrongARM's output latch and the window's NOR latch are symmetric and sit undecided with CMP low, so a
-node may start unsettled. The first read after power-up is a flush row in every bench and no figure is taken
-from it; giving the latches a defined start (a node set or a reset) is still to do.
+## 19. Operating point reached only by the transient fallback (row, wake, cds_lin)
+signoff noted that the operating point of these benches converged only through ngspice's transient fallback, and
+one mismatch seed of the motion bench at ss_cold stopped with "Too many iterations without convergence". The
+StrongARM's output latch and the window's NOR latch are symmetric and sat undecided with CMP low. Fix: the
+harness ramps the supply, the references and the bias current from 0 V over 0.5 us with the sequencer held in
+reset, so the operating point is the unpowered one; the window pulls both StrongARM outputs low in power-down
+and the summing-node latch is set by PD (entry 26). No run log of the read benches shows the fallback or a
+failed stepping, and every seed of a 30-seed motion run completes at each corner (doc/review.md, R3-1).
 
 ## 20. Hold nodes coupled in the first S/H layout (sh, extracted)
 Each metal4 track of a hold node ran 0.87 um beside the other capacitor's top plates, which gave 3.1 fF from H1
@@ -149,3 +154,30 @@ came 6 mV early and the hysteresis read -12.6 mV (seed 6 at tt). The latch had n
 or 1 ns step the same seed trips at the same place on both ramps (hysteresis 0.07 mV, offsets within 0.07 mV of
 each other). Fix: the bench's maximum step is 5 ns. The column's read benches sample the flag 600 ns after S2,
 in the same read as the decision, so a flip during a long hold would not reach their figures.
+
+## 26. Summing node below ground at wake (sc_diff, R3-2)
+With every switch open the summing node floats with the plates of Cs and Cf. At wake VBN settles (0.16 us)
+before VBP (0.43 us), the sinks pull the OTA's tail from 1.19 V to 0 V through the input pair, and the node
+followed it to -0.34 V (row, tt), forward-biasing its junctions until autozero. Fix: a NOR latch, set by PD and
+cleared by AZ or AMP, holds the node at VCM through a transmission gate over power-down and wake. Its lowest
+level after power-up is now 225, 143 and 356 mV at tt, ss_cold and ff_hot (row, extracted).
+
+## 27. Power-up ramp crawled at ss_cold (benches)
+With the supply ramped from 0 V, a lit photodiode forward-biased the transfer gate's junction while the row
+driver had too little supply to hold TX low, and the time step collapsed at 0.57 us at ss_cold. Fix: the read
+benches ramp the light current with the supply. flush_first keeps its lit start, since that is what it tests.
+
+## 28. RST_B ramp rested on a wire estimate, then was too slow at ss and 70 C (row_drv, R3-6)
+row_drv starved the rise of RST_B into the line's load, which was the 50 fF wire estimate; a drawn column's
+reset line has a few fF, and the ramp turned into a step. A 5 x 5 um MIM inside row_drv restored the ramp, but at
+ss, 1.62 V and 70 C it took about 0.4 us, the reset PMOS still conducted while TX transferred, and the drawn
+pixel's hold error was 29.3 mV (pixel_hold ss_cold 70 C, extracted; the column's diff_static read 24.5 mV).
+Fix: a 4 x 4 um MIM. The hold error is 2.1 mV at ss and 70 C and the kick 50 ns after reset 23.6 mV at ff_hot.
+A 3 x 3 um MIM held as well (2.3 mV) but kicked 29.0 mV at ff_hot.
+
+## 29. Motion steps clipped at ss_cold on the drawn pixel (motion)
+In a 30-seed run at ss_cold, four seeds gave no figure because an aimed step's true change landed between 10 and
+60 mV: the base light sits only about 70 mV above the dark level on the column line, so a step toward dark
+clipped (+150 mV aimed, +68.7 mV landed), and frames at steady light drift by up to 3 mV, which pushed 7.5 mV
+aims to 10.2 mV. Fix: every excursion goes toward more light first and then back, and the small steps are aimed
+at 5 mV.
