@@ -8,7 +8,8 @@ as usual, and the two hold capacitors are subtracted. The IP goes into a battery
 until this array sees something move.
 
 Every block is at transistor level in ngspice on the kit's devices, and a SystemVerilog sequencer runs the reads,
-co-simulated through d_cosim and Verilator.
+co-simulated through d_cosim and Verilator. The pixel and the dual sample-and-hold are drawn in Magic at a column
+pitch of 12.84 um, and every column bench simulates their extracted layouts.
 
 ## 1. Block diagram
 
@@ -33,35 +34,58 @@ difference passes +-35 mV at the column line (thresholds VREF_DIF +- 35 mV x 1.9
 
 ## 2. Results
 
-The table below gives the figures of one `signoff run signoff/column.toml`, the CI run on a clean clone. Every
-figure comes from the schematic (transistor-level netlists from xschem, no layout yet). Hold rows run at 70 C at
-each corner and motion over 10 fixed mismatch seeds. The rows are those of the specification, with their limits
-in `signoff/column.limits.toml`.
+The table below gives the figures of one `signoff run signoff/column.toml` on this machine, the run that CI makes.
+Every figure comes from transistor-level netlists: the pixel and the S/H are their extracted layouts
+(capacitance only) and every other block is its xschem schematic, marked "extracted core" below. Hold rows run at
+70 C at each corner and motion over 10 fixed mismatch seeds. The rows are those of the specification, with their
+limits in `signoff/column.limits.toml`.
 
-| row | figure | limit | tt | ss_cold | ff_hot | status |
+| row | figure | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| cds_range | cds_lin.range_mv (mV) | >= 250 | 526 | 414 | 602 | extracted core | met |
+| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.021 | 0.020 | 0.005 | extracted core | met |
+| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core | met |
+| cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise and kT/C) | <= 700 | 552 | 549 | 606 | extracted core | met |
+| motion_set | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
+| motion_clear | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
+| wake_settle | wake.settle_us (us) | <= 2.0 | 1.49 | 1.45 | 1.50 | extracted core | met |
+| active_power | power.active_uw (uW) | <= 300 | 73.3 | - | - | extracted core | met |
+| function_tt, function | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core | met |
+| ota_stability | ota_loop.pm_deg (deg, worse loop) | >= 60 | 91.8 | 93.8 | 89.8 | schematic | met |
+| seq_restart (project row) | seq_restart.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
+| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core | met |
+| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core | met |
+| model_gain | model_gain.err_pct | <= 2.0 | - | - | - | - | not built yet |
+| seq_bench, seq_reset, seq_slack_*, seq_route | sequencer bench, reset test, flow | - | - | - | - | - | not built yet |
+
+The verdict of that run is SIGNOFF OPEN: every row that fails is on the pending list, and its three planted
+faults are caught (the S/H followers on regular-Vt devices, a follower's n-well tied to VDD in the S/H layout,
+and the sequencer's flush one frame short).
+
+The drawn cells have configurations of their own, of kind analog. Each lists its one cell, checks it with the
+kit's KLayout deck and Magic's full rules, matches it in LVS and judges its row on the extracted netlist at the
+three corners. Both end SIGNOFF PASS.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|---|
-| cds_range | cds_lin.range_mv (mV) | >= 250 | 586 | 469 | 644 | met |
-| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.07 | 0.03 | 0.04 | met |
-| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 5.6 | 2.5 | 2.1 | met |
-| cds_noise | cds_noise.vn_uv (uV rms, estimate) | <= 700 | 574 | 567 | 632 | met on the schematic; the specification asks for the extracted core |
-| motion_set | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | met |
-| motion_clear | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | met |
-| wake_settle | wake.settle_us (us) | <= 2.0 | 1.49 | 1.47 | 1.51 | met |
-| active_power | power.active_uw (uW) | <= 300 | 74.2 | - | - | met |
-| function_tt, function | row.errors (checks) | 0 | 0 | 0 | 0 | met |
-| ota_stability | ota_loop.pm_deg (deg, worse loop) | >= 60 | 91.7 | 93.7 | 89.7 | met |
-| seq_restart (project row) | seq_restart.failures (checks) | 0 | 0 | - | - | met |
-| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 16.9 | 5.6 | 44.4 | missed at ff_hot |
-| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.28 | 0.13 | 2.0 | met |
-| model_gain | model_gain.err_pct | <= 2.0 | - | - | - | not built yet |
-| seq_bench, seq_reset, seq_slack_*, seq_route | sequencer bench, reset test, flow | - | - | - | - | not built yet |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 5.8 | 2.1 | 5.5 | 12.84 x 12.84 um (164.9 um2) |
+| signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | 12.84 x 169.73 um (2179.3 um2) |
 
-The verdict of that run is SIGNOFF OPEN: every row that fails is on the pending list. The model and the
-sequencer's own bench, reset test and flow are not built yet; the drawn pixel and S/H come before them.
+The pixel's side is the column pitch, 12.84 um: the smallest square that leaves a site for the kit's photodiode
+(a deep n-well under the photo layer, 3 um at least) beside the reset PMOS's n-well, which nwell.7 keeps 4.5 um
+from any deep n-well, its neighbours' included. The site is reserved and not drawn, as the bench photodiode model
+stands for it. The S/H is drawn one pitch wide, so sixteen columns tile side by side under the array. C1 and C2
+are two units each in one stack along the column (dummy, A, B, B, A, dummy), and the followers, loads and switches
+are mirrored about the column's axis. The pictures below come from `make pictures` (layout/picture.py, KLayout).
+
+| pixel | S/H (column line at the top, outputs at the bottom) |
+|---|---|
+| ![pixel layout](layout/pixel.png) | ![S/H layout](layout/sh.png) |
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints. The design-review findings and their runs are in `doc/review.md`; design failures and their fixes are in
-`doc/failures.md`.
+prints: the model, the sequencer's own bench, reset test and flow, the datasheet and the sixteen-column slice.
+The design-review findings, the corner crossings and the mismatch runs are in `doc/review.md`; design failures and
+their fixes are in `doc/failures.md`.
 
 ## 3. Use
 
@@ -70,9 +94,11 @@ Two commands do everything on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make` | builds the leaf netlists and the co-simulation library, then runs one row read in both modes at tt and prints the CDS value (`cds_mv`), the static and moving differences (`diff_*_mv`) and the motion flags (`flag_*`) |
-| `make test` | the test command: builds everything from source, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the pytest suite |
+| `make test` | the test command: builds everything from source (netlists, layouts, co-simulation library), runs `signoff run` on each configuration in `signoff/` (column, pixel, sh), prints `signoff/pending` and runs the pytest suite |
 
-`.ci/run` installs what CI uses and calls `make test`.
+`.ci/run` installs what CI uses and calls `make test`. Runs outside CI are make targets whose figures are
+recorded in `doc/review.md`: `make review` (the design-review runs), `make crossings` (the corner crossings) and
+`make mismatch` (the comparator's offset over 30 seeds).
 
 ## 4. Tools
 
@@ -81,8 +107,8 @@ figure against the specification's locked limits at each corner. Its last line i
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The project
 writes no check of its own for what `signoff` checks.
 
-Also used: ngspice 45 (with d_cosim), xschem, Verilator, Icarus Verilog, GNU make, Python 3 with numpy and pytest,
-and the sky130A kit under `$PDK_ROOT`.
+Also used: ngspice 45 (with d_cosim), xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, GNU make, Python 3
+with numpy and pytest, and the sky130A kit under `$PDK_ROOT`.
 
 ## 5. Files
 
@@ -91,7 +117,8 @@ and the sky130A kit under `$PDK_ROOT`.
 | `xschem/` | leaf cells: pixel, row_drv, col_sink, col_bias, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
 | `spice/` | SPICE above the leaves: sc_diff, window, column |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
-| `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts |
-| `signoff/` | column.toml, column.limits.toml (locked copy), pending |
+| `layout/` | pixel.tcl and sh.tcl (Magic), picture.py and the two pictures |
+| `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts, `review/` scripts |
+| `signoff/` | column.toml, pixel.toml, sh.toml and their locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
 | `tests/` | pytest of the measurement scripts, `seq/` (restart-rule bench), `faults/` (planted faults) |
 | `doc/` | design-review record, review table, failures |

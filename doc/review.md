@@ -1,12 +1,18 @@
 # Design-review table
 
-The design review of the plan found eleven faults (D1 to D11) and a second review found two more in the
-sequencer's rule (R2-1, R2-2); the findings and their fixes are kept in the design-review record (section 1, Result). This table gives,
-for each, the test or run that shows it, its figure, the run that made it and its status. All figures come from
-the schematic. A run named `BENCH CORNER` is `signoff sim signoff/column.toml BENCH --corner CORNER` (with
-`--at temp=70` where the corner is marked 70 C); its deck is `benches/BENCH.spice`.
+The design review of the plan found eleven faults (D1 to D11), a second review found two more in the
+sequencer's rule (R2-1, R2-2), and a review of the first landing found ten (R3-1 to R3-10, of which R3-9 and
+R3-10 belong to the model). The findings and their fixes are kept in the design-review record (section 1,
+Result). This table gives, for each, the test or run that shows it, its figure, the run that made it, where the
+figure comes from and its status.
 
-## 1. Findings
+A run named `BENCH CORNER` is `signoff sim signoff/column.toml BENCH --corner CORNER` (with `--at temp=70` where
+the corner is marked 70 C); its deck is `benches/BENCH.spice`. Since the pixel and the S/H were drawn, such a run
+simulates their extracted layouts (capacitance only) with every other block from its schematic; this is marked
+"extracted core". Rows marked "first landing" were run on the all-schematic column before the core was drawn
+and before the repairs of section 2; they are kept as the record of that design and were not all repeated.
+
+## 1. Findings of the plan's review
 
 The table lists each finding with the run that shows it. Runs marked "review" are outside CI (`make review`
 repeats them); the others are rows of `signoff run`.
@@ -16,43 +22,119 @@ repeats them); the others are rows of `signoff run`.
 | D1 | S/H buffer slope over COL 0.25 V to reset + 50 mV, and the load's top margin (limit 1 %, 100 mV) | slope varies 0.10 / 0.14 / 0.17 %; margin 413 / 294 / 555 mV at tt / ss_cold / ff_hot | chain_sh tt, ss_cold, ff_hot (review) | met |
 | D1 | cds_lin at ss_cold | range 469 mV, INL 0.03 % | cds_lin ss_cold | met |
 | D2 | diff_static, dark level, tt at 70 C, gmin 1e-12 / 1e-14 / 1e-16 / 1e-18 (two smallest within 0.5 mV) | -48.7 / 1.63 / 2.11 / 2.04 mV | benches/review/gmin_sweep.sh (review) | met: 0.07 mV apart |
-| D3 | V(FD) - VDD 50 ns after reset (allocation 25 mV) | 20.6 / 14.7 / 26.0 mV at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review; at ff_hot the dark level only, the run stalled at the next light level) | miss at ff_hot by 1 mV; diff_static holds (below) |
-| D3 | diff_static, dark level, 70 C | 2.1 mV at tt | diff_static tt 70 C (gmin_sweep.sh, gmin 1e-16) | met |
+| D3 | V(FD) - VDD 50 ns after reset (allocation 25 mV), first landing with the 50 fF wire estimate on RST_B | 20.6 / 14.7 / 26.0 mV at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review, first landing) | missed at ff_hot by 1 mV, mended below |
+| D3 | V(FD) - VDD 50 ns after reset and once the ramp has ended, RST_B ramped on the 4 x 4 um MIM inside row_drv, no row-line estimate (R3-6) | 15.9 / 4.6 / 23.6 mV at 50 ns, 20.7 / 15.7 / 26.0 mV settled; ramp 79 / 136 / 53 ns (10-90 %) at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review, extracted core; at ff_hot the third light level stops with "Timestep too small" in the bench's flush, the kick is the same at the two levels that ran) | met at 50 ns; settled 1 mV over the allocation at ff_hot, the hold rows below hold |
+| D3 | diff_static, largest over dark to full scale, 70 C | 2.8 / 3.3 / 4.4 mV at tt / ss_cold / ff_hot | diff_static 70 C (CI run, extracted core) | met |
 | D4 | FD held 1 ms at 70 C from VDD - 20 mV, - 0.3 V, - 0.6 V | drift -2.03 / -0.20 / -0.19 mV; TX n+ junction -71.3 fA at each level, reset p+ junction +25.7 / +65.6 / +65.7 fA, reset channel +0.7 / +1.4 / +1.5 fA, TX channel under 0.01 fA; C_FD 21.7 fF | front_hold tt 70 C (review) | met: one-sided 71 fA on 21.7 fF is 3.3 mV per ms, inside the 3.5 mV share |
 | D5 | motion judgement on synthetic records: a static pixel drifting 30 mV counts as a false flag; swapped, missing, duplicate or garbled records fail | 15 tests pass | tests/test_motion.py (pytest) | met |
 | D5 | motion at ff_hot with +-20 and +-50 mV reads, margins to each threshold | reads of -14, +19, -48 and +46 mV on the column: VOUT over VTH_HI -95 / -30 / -161 / +25 mV, under VTH_LO -43 / -108 / +23 / -163 mV; flags 0 / 0 / 1 / 1 | motion ff_hot extra=1, nominal (review) | met: each edge flips between 20 and 50 mV |
 | D6 | row with 1 ns of extra skew on AMP, and on S2 and AZ (VOUT moves <= 0.5 mV, no flag changes) | chain error (VOUT less VREF + 1.967 x the column difference) moved by at most 0.34 mV (AMP late) and 0.50 mV (S2 and AZ late) over the five reads; raw VOUT by at most 0.64 and 0.69 mV, the rest being the column level itself; no flag changed | row ff_hot, baseline and skew_amp=1n, skew_s2az=1n (review) | met, at the 0.5 mV bound |
-| D7 | first difference reads after power-up at mid light (5 pA), photodiode forward-biased at the DC start (-0.09 V), with the flush and without it | error of the first read whose old value came from a transfer, then of the next: 3.9 and 1.2 mV with the flush; -224.5 and -327.5 mV without it | flush_first tt (review); without the flush, the same run on a copy with the planted sequencer fault (flush one frame short, so no flush after power-up) | met: the flush removes the error |
+| D7 | first difference reads after power-up at mid light (5 pA), photodiode forward-biased at the DC start (-0.09 V), with the flush and without it | error of the first read whose old value came from a transfer, then of the next: 3.9 and 1.2 mV with the flush; -224.5 and -327.5 mV without it | flush_first tt (review, first landing); without the flush, the same run on a copy with the planted sequencer fault (flush one frame short, so no flush after power-up) | met: the flush removes the error |
+| D7 | the same with the flush, ramped supply | error of the first read whose old value came from a transfer, then of the next: 1.40 and 0.28 mV; photodiode at the DC start -0.19 V | flush_first tt (review, extracted core) | met |
 | D8 | cds_lin at tt with 1 and with 8 preconditioning frames | range 586 / 590 mV, INL 0.07 / 0.10 % with 1 / 8 preconditioning frames; swing of the dark level 7.9 / 1.9 mV, so the lag after the flush is about 6 mV at dark and under 0.5 mV from the second level up | cds_lin tt (CI run) and cds_lin tt nprecond=8 (review) | recorded; INL holds either way |
 | D9 | 128 rows in 7.8 us slots (390 clocks), frames of about 1 ms | the restart bench reads 128 rows a frame in 7.8 us slots; the 1.0 ms hold assertion comes with the sequencer's own bench | seq_restart | partly: no hold-time assertion yet |
-| D10 | phase margin of both feedback configurations (limit 60 deg) | AZ 91.7 / 93.7 / 89.7 deg, AMP 94.3 / 94.9 / 92.1 deg at tt / ss_cold / ff_hot | ota_loop | met |
+| D10 | phase margin of both feedback configurations (limit 60 deg) | worse loop 91.8 / 93.8 / 89.8 deg at tt / ss_cold / ff_hot | ota_loop (CI run, with the summing-node hold switch as load) | met |
 | D11 | photodiode alone at 70 C, drop after 1 ms and 10 ms of dark | 52.0 / 516 mV at tt, 44.7 / 445 mV at ss_cold, 60.9 / 604 mV at ff_hot | front_dark tt, ss_cold, ff_hot 70 C (review) | booked: 1 ms frames keep 0.4 V of swing; 10 ms holds lose the top of the range |
-| D11 | diff_long at 70 C (stretch) | 16.9 / 5.6 / 44.4 mV at tt / ss_cold / ff_hot | diff_long 70 C | missed at ff_hot (stretch) |
+| D11 | diff_long at 70 C (stretch) | 16.9 / 5.6 / 44.4 mV at tt / ss_cold / ff_hot (first landing); 8.9 / 4.1 / 16.2 mV (extracted core) | diff_long 70 C (CI runs) | met (stretch) since the repairs of section 2 |
 | R2-1 | flush of a whole frame and a two-frame mask after each restart, 128 independent rows | 0 failed of 32201 checks | seq_restart | met |
 | R2-2 | 10 ms hold with the clock running, restart after a 2 ms clock stop | included above | seq_restart | met |
 
 
-## 2. Bench run times
 
-The times below are wall-clock times of single `signoff sim` runs on this machine (8 cores shared with other
-work), recorded as a benchmark and not used by any test.
+## 2. Findings of the first landing's review
+
+| id | test or run | figure | run | status |
+|---|---|---|---|---|
+| R3-1 | operating point of every read bench: no transient fallback, no failed gmin or source stepping, in any run log | none in the 56 bench runs of the CI run (dynamic gmin stepping completes at t = 0 in some ss_cold runs); before, the row bench at ss_cold failed gmin and source stepping and fell back to a transient operating point twice | `signoff run signoff/column.toml` (CI run, extracted core) | met |
+| R3-1 | motion over 30 mismatch seeds at each corner, every seed complete, worst margin of a judged read to its threshold (VOUT at the decision) | ss_cold: 30 of 30 complete, 0 missed, 0 false, worst margin 66.1 mV (must flag) and 47.9 mV (must stay clear); ff_hot: MOTION30_FF; tt: not run on the final circuit (4 seeds of an earlier run complete, margins 56.4 and 49.3 mV) | motion ss_cold, 30 seeds (review, extracted core, row driver with a 5 x 5 um ramp MIM before entry 28 of the failures record); motion ff_hot, 30 seeds (review, extracted core, final circuit) | partly: tt at 30 seeds is listed in signoff/pending |
+| R3-1 | motion over CI's 10 seeds, final circuit | every seed complete, 0 missed, 0 false; worst margin 55.8 / 64.5 / 46.9 mV (must flag) and 49.1 / 49.0 / 47.7 mV (must stay clear) at tt / ss_cold / ff_hot | motion (CI run, extracted core) | met |
+| R3-2 | lowest level of the summing node (xcol.xdiff.inn) after power-up, held at VCM over power-down and wake | 225 / 143 / 356 mV at tt / ss_cold / ff_hot (was -342 mV at tt); the plates of Cs and Cf stay above 196 mV | row (CI run, extracted core) | met: the node stays above ground |
+| R3-3 | cds_noise on the extracted core, with its breakdown | 552 / 549 / 606 uV at tt / ss_cold / ff_hot; at ff_hot tracking 314 uV, amplify 357 uV, kT/C of the hold caps 104 uV, of Cs and Cf 143 uV | cds_noise (CI run, extracted core) | met with 13 % margin; the estimate's method is unchanged (below) |
+| R3-4 | one folder for documents | doc/ holds the design-review record, this table and the failures record | reading | met |
+| R3-5 | column pitch | P = 12.84 um: a 3.00 um photodiode site (dnwell.2, photo.2), 4.50 um to the reset PMOS's n-well (nwell.7), 0.84 um of n-well (nwell.1) and 4.50 um to the next pixel's site. Pixel 12.84 x 12.84 um (164.87 um2), S/H 12.84 x 169.73 um (2179.3 um2), one pitch wide; a 2 x 2 pixel array, a 3 x 3 array with bare deep n-well squares at the sites, two abutted S/H cells and the pixel on top of the S/H are clean in Magic's full rules and the KLayout deck | layout/pixel.tcl, layout/sh.tcl; scratch tiling runs of Magic's DRC and KLayout's deck (review) | met |
+| R3-6 | reset kick with the row-line wire estimates gone, ramp capacitance a kit MIM inside row_drv | see D3 above | front_read (review, extracted core) | met at 50 ns |
+| R3-7 | decks on extracted cells | chain_sh and front_hold read device figures and run with `--schematic` (said in each deck and in `make review`); no other deck probes a pixel or S/H device | reading; chain_sh and front_hold without `--schematic` stop with "no such vector" | met |
+| R3-8 | drawn cells' own configurations list only their cell | signoff/pixel.toml and signoff/sh.toml list one cell each and include the bench's helpers as built netlists; both end SIGNOFF PASS | `signoff run signoff/pixel.toml`, `signoff run signoff/sh.toml` (CI run) | met |
+
+The noise estimate is kept as it was, and it is conservative. Its tracking term takes the integrated noise at
+OUT1 twice, so the S/H follower's noise counts three times in all where two samples carry it, and the kT/C of
+the hold capacitors is added to a tracking integral that already holds the switches' noise on them. It also
+takes no credit for the correlation of the two CDS samples at low frequency (0.68 us apart). A first look at tt
+with the correlation and without the double counting gave about 513 uV against 574 uV on the schematic; the
+bench was not changed, as the row is met.
+
+## 3. Corner crossings
+
+Each block's shortest bench and the row bench ran once at the crossings of the specification's ranges that the
+locked corners leave out, on the extracted core (`make crossings`, benches/review/crossings.sh, corners in
+signoff/dev_crossings.toml): ss at 0 C and 1.98 V (ss_cold_hv), ff at 70 C and 1.62 V (ff_hot_lv), ss at 70 C and
+1.62 V (ss_hot), ff at 0 C and 1.98 V (ff_cold), ff devices with res and cap high at 70 C and 1.98 V
+(ff_rc_high) and ss devices with res and cap low at 0 C and 1.62 V (ss_rc_low).
+
+| block | bench and figure | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|
+| col_bias, col_sink | sink current (uA), compliance (V) | 4.00, 0.21 | 4.00, 0.24 | 4.00, 0.24 | 4.00, 0.21 | 4.00, 0.24 | 4.00, 0.21 |
+| ota | chain_ota: gain at 0.35 V out, mid-range (dB) | 49.6, 68.3 | 48.2, 66.9 | 47.1, 66.7 | 53.7, 69.3 | 48.2, 67.5 | 52.4, 68.7 |
+| ota loops | ota_loop: phase margin, AZ and AMP (deg) | 92.0, 94.7 | 91.3, 93.7 | 92.0, 94.4 | 90.8, 93.0 | 91.1, 93.3 | 91.7, 93.6 |
+| window | logic_window: failed reads, decision error above and below (mV) | 0, -0.38, -0.38 | 0, -0.50, -0.38 | 0, -0.50, -0.38 | 0, -0.38, -0.25 | 0, -0.50, -0.38 | 0, -0.50, -0.38 |
+| strongarm | strongarm_offset, nominal: offset at VTH_HI and VTH_LO (mV at VOUT) | -0.31, -0.46 | 0.51, -0.30 | 0.01, -0.28 | -0.14, -0.45 | 0.00, -0.18 | -0.05, -0.32 |
+| seq | logic_seq: read and timing errors over 12 reads | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| column | row: failed checks; CDS (mV); static difference (mV); moving difference up and down (mV) | 0; 102.8; -0.45; +94.3, -91.6 | 0; 182.4; -0.45; +97.3, -97.7 | 0; 143.3; 3.43; +92.4, -92.0 | 0; 143.2; -1.01; +101.4, -98.6 | 0; 166.3; -1.92; +87.3, -85.9 | 0; 113.4; 0.64; +105.6, -106.1 |
+| column | row: lowest level of the summing node after power-up (mV) | 197 | 313 | 256 | 216 | 331 | 138 |
+| pixel, row_drv | front_read: V(FD) - VDD 50 ns after reset and settled (mV) | 20.0, 23.1 | 10.3, 18.4 (a) | stopped (b) | 21.8, 23.7 | 16.3, 19.9 (a) | 11.6, 20.6 |
+| sh | chain_sh (schematic): slope spread over the range (%), top margin of the load (mV) | 0.17, 280 | 0.11, 574 | 0.04, 406 | 0.14, 449 | 0.17, 558 | 0.15, 296 |
+
+(a) The bench stopped at its brightest light level with "Timestep too small" on the TX source in its flush; the
+kick comes from the dark level, which is the same at every level where it ran. (b) At ss_hot the bench had not
+finished after 12 minutes and was stopped, so the kick there was not measured. front_read compresses a 1 ms frame's light into 2.6 us (383 times the current) and starts
+lit from an operating point, the case that made the read benches crawl before they ramped their light with the
+supply (failures record, entry 27). It is a review bench; the row bench, which reads the same pixel with the
+sequencer, ran at every crossing.
+
+At the locked corners chain_ota reads 51.2 / 52.4 / 48.2 dB at 0.35 V out (tt / ss_cold / ff_hot). No block stopped
+working and the row bench read every crossing without a failed check, so no crossing was added as a row; the
+front_read runs that did not finish are a fault of that bench and are listed in signoff/pending.
+
+## 4. Mismatch
+
+Both runs use 30 fixed seeds at each locked corner (`make mismatch` for the comparator; the S/H's development
+configuration for its pair). The comparator's figures are referred to VOUT and come from its schematic; the
+S/H's come from its extracted layout.
+
+| block | run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| StrongARM at VTH_HI | strongarm_offset, offset mean and sigma (mV at VOUT) | -0.40, 3.15 | -0.51, 3.19 | -0.45, 3.13 |
+| StrongARM at VTH_LO | strongarm_offset, offset mean and sigma (mV at VOUT) | -0.43, 2.16 | -0.30, 2.19 | -0.39, 2.16 |
+| S/H pair | sh_offset, OUT1 - OUT2 on one COL level: mean and sigma (mV), worst seed | 0.08, 2.13, 4.74 | 0.18, 2.15, 4.88 | 0.13, 2.11, 4.76 |
+
+The comparator at VTH_HI reaches its share of the motion window's random budget (3 sigma of 5 mV at the column
+line, 9.8 mV at VOUT) and passes it by a little: its mean less 3 sigma is -9.86 / -10.08 / -9.85 mV at VOUT, 5.0
+to 5.1 mV at the column line (signoff/dev_mismatch.toml, rows cmp_offset_hi and cmp_offset_lo, of which
+cmp_offset_hi misses by up to 0.28 mV). The S/H pair's sigma is inside its 2.3 mV share. Summed in root-square,
+the window's random terms come to 8.2 mV at the column line against their 8.6 mV budget, and the motion rows hold
+with at least 47 mV of margin at VOUT (R3-1).
+
+## 5. Bench run times
+
+The times below are wall-clock times of the runs of one `signoff run signoff/column.toml` on this machine, with
+all eight cores busy, recorded as a benchmark and not used by any test. The whole run took 29 min 3 s, of which
+the spec rows took 27 min 50 s and the three faults 72 s; `signoff run` of pixel.toml and sh.toml take under half
+a minute each.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cds_lin (16 levels, 49 reads) | 216 s | 217 s | 227 s |
-| diff_static (70 C) | 69 s | 71 s | 74 s |
-| diff_long (70 C) | 76 s | 73 s | 77 s |
-| motion (one seed of 10) | 78-83 s | 80-92 s | 73-81 s |
-| row | 30 s | 39 s | 30 s |
-| wake | 30 s | 40 s | 35 s |
-| power | 17 s | - | - |
-| pd_leak (70 C) | 12 s | 12 s | 13 s |
-| cds_noise | 3 s | 2 s | 2 s |
-| ota_loop | 1 s | 1 s | 1 s |
-| seq_restart (Icarus) | 12 s | - | - |
-| cds_lin, nprecond=8 (review) | 692 s | - | - |
+| cds_lin (16 levels, 49 reads) | 737 s | 824 s | 764 s |
+| diff_static (70 C) | 240 s | 274 s | 220 s |
+| diff_long (70 C) | 250 s | 226 s | 210 s |
+| motion (one seed of 10) | 231-365 s | 225-328 s | 232-335 s |
+| row | 91 s | 101 s | 97 s |
+| wake | 79 s | 109 s | 95 s |
+| power | 55 s | - | - |
+| pd_leak (70 C) | 43 s | 32 s | 53 s |
+| cds_noise | 10 s | 11 s | 11 s |
+| ota_loop | 3 s | 2 s | 3 s |
 
-They come from a CI run on a clean clone (`bash .ci/run`, 8 min 53 s in all, SIGNOFF OPEN; the last CI run took
-7 min 53 s), taken from each
-run's deck and log times. cds_lin misses the 2-minute aim for one transient run; every other run meets it, and
-each motion seed stays under 3 minutes.
+Against the first landing's CI run (8 min 53 s) every read bench is two to four times slower. The causes were
+not measured apart: the extracted core's capacitances, the ramped start, the longer motion sequence and eight
+runs sharing the cores may each take a part. The run is close to the 30-minute aim; cds_lin and the motion seeds set it. Each
+transient run misses the 2-minute aim for a single run under this load, and each motion seed the 3-minute aim.
