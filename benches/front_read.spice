@@ -35,7 +35,10 @@ rtx tx_src tx_i 1k
 xbias ibias pd vbn vbnc vbp vbpc vddb 0 col_bias
 xdrv sel_i tx_i rst_i sel tx rst_b vdd 0 row_drv
 xpix vdd 0 pdn tx rst_b sel col pixel
-xpd pdn 0 photodiode iph={iph}
+* The light starts as the flush ends: lit through the flush, the compressed
+* current forward-biases the photodiode and ngspice stops at TX's edge.
+xpd pdn 0 photodiode
+ilight pdn 0 pwl(0 0 0.35u 0 0.351u {iph})
 xrows col vdd 0 rows_load
 vsink col col_m dc 0
 xsink col_m vbn vbnc 0 col_sink
