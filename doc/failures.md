@@ -181,3 +181,10 @@ In a 30-seed run at ss_cold, four seeds gave no figure because an aimed step's t
 clipped (+150 mV aimed, +68.7 mV landed), and frames at steady light drift by up to 3 mV, which pushed 7.5 mV
 aims to 10.2 mV. Fix: every excursion goes toward more light first and then back, and the small steps are aimed
 at 5 mV.
+
+## 30. front_read stopped at its brightest level at the fast corners (front_read)
+The review bench compresses a 1 ms frame's light into 2.6 us (383 times the current) and was lit from its first
+operating point, so the photodiode was forward-biased through the flush and ngspice stopped with "Timestep too
+small" on the TX source at ff_hot, ff_hot_lv and ff_rc_high, and had not finished after 12 minutes at ss_hot.
+Fix: the bench's light current starts as the flush ends, which leaves the integrated charge as it was. At ff_hot
+all four levels now run and the kick is unchanged (23.6 mV 50 ns after reset).

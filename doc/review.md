@@ -23,7 +23,7 @@ repeats them); the others are rows of `signoff run`.
 | D1 | cds_lin at ss_cold | range 469 mV, INL 0.03 % | cds_lin ss_cold | met |
 | D2 | diff_static, dark level, tt at 70 C, gmin 1e-12 / 1e-14 / 1e-16 / 1e-18 (two smallest within 0.5 mV) | -48.7 / 1.63 / 2.11 / 2.04 mV | benches/review/gmin_sweep.sh (review) | met: 0.07 mV apart |
 | D3 | V(FD) - VDD 50 ns after reset (allocation 25 mV), first landing with the 50 fF wire estimate on RST_B | 20.6 / 14.7 / 26.0 mV at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review, first landing) | missed at ff_hot by 1 mV, mended below |
-| D3 | V(FD) - VDD 50 ns after reset and once the ramp has ended, RST_B ramped on the 4 x 4 um MIM inside row_drv, no row-line estimate (R3-6) | 15.9 / 4.6 / 23.6 mV at 50 ns, 20.7 / 15.7 / 26.0 mV settled; ramp 79 / 136 / 53 ns (10-90 %) at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review, extracted core; at ff_hot the third light level stops with "Timestep too small" in the bench's flush, the kick is the same at the two levels that ran) | met at 50 ns; settled 1 mV over the allocation at ff_hot, the hold rows below hold |
+| D3 | V(FD) - VDD 50 ns after reset and once the ramp has ended, RST_B ramped on the 4 x 4 um MIM inside row_drv, no row-line estimate (R3-6) | 15.9 / 4.6 / 23.6 mV at 50 ns, 20.7 / 15.7 / 26.0 mV settled; ramp 79 / 136 / 53 ns (10-90 %) at tt / ss_cold / ff_hot | front_read tt, ss_cold, ff_hot (review, extracted core, all four light levels) | met at 50 ns; settled 1 mV over the allocation at ff_hot, the hold rows below hold |
 | D3 | diff_static, largest over dark to full scale, 70 C | 2.8 / 3.3 / 4.4 mV at tt / ss_cold / ff_hot | diff_static 70 C (CI run, extracted core) | met |
 | D4 | FD held 1 ms at 70 C from VDD - 20 mV, - 0.3 V, - 0.6 V | drift -2.03 / -0.20 / -0.19 mV; TX n+ junction -71.3 fA at each level, reset p+ junction +25.7 / +65.6 / +65.7 fA, reset channel +0.7 / +1.4 / +1.5 fA, TX channel under 0.01 fA; C_FD 21.7 fF | front_hold tt 70 C (review) | met: one-sided 71 fA on 21.7 fF is 3.3 mV per ms, inside the 3.5 mV share |
 | D5 | motion judgement on synthetic records: a static pixel drifting 30 mV counts as a false flag; swapped, missing, duplicate or garbled records fail | 15 tests pass | tests/test_motion.py (pytest) | met |
@@ -81,19 +81,15 @@ signoff/dev_crossings.toml): ss at 0 C and 1.98 V (ss_cold_hv), ff at 70 C and 1
 | seq | logic_seq: read and timing errors over 12 reads | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | column | row: failed checks; CDS (mV); static difference (mV); moving difference up and down (mV) | 0; 102.8; -0.45; +94.3, -91.6 | 0; 182.4; -0.45; +97.3, -97.7 | 0; 143.3; 3.43; +92.4, -92.0 | 0; 143.2; -1.01; +101.4, -98.6 | 0; 166.3; -1.92; +87.3, -85.9 | 0; 113.4; 0.64; +105.6, -106.1 |
 | column | row: lowest level of the summing node after power-up (mV) | 197 | 313 | 256 | 216 | 331 | 138 |
-| pixel, row_drv | front_read: V(FD) - VDD 50 ns after reset and settled (mV) | 20.0, 23.1 | 10.3, 18.4 (a) | stopped (b) | 21.8, 23.7 | 16.3, 19.9 (a) | 11.6, 20.6 |
+| pixel, row_drv | front_read: V(FD) - VDD 50 ns after reset and settled, largest over four light levels (mV) | 20.0, 23.1 | 10.3, 18.4 | 5.8, 17.8 | 21.8, 23.7 | 16.3, 19.9 | 11.6, 20.6 |
 | sh | chain_sh (schematic): slope spread over the range (%), top margin of the load (mV) | 0.17, 280 | 0.11, 574 | 0.04, 406 | 0.14, 449 | 0.17, 558 | 0.15, 296 |
 
-(a) The bench stopped at its brightest light level with "Timestep too small" on the TX source in its flush; the
-kick comes from the dark level, which is the same at every level where it ran. (b) At ss_hot the bench had not
-finished after 12 minutes and was stopped, so the kick there was not measured. front_read compresses a 1 ms frame's light into 2.6 us (383 times the current) and starts
-lit from an operating point, the case that made the read benches crawl before they ramped their light with the
-supply (failures record, entry 27). It is a review bench; the row bench, which reads the same pixel with the
-sequencer, ran at every crossing.
+front_read first stopped at its brightest light level at ff_hot_lv and ff_rc_high and did not finish at ss_hot,
+because its compressed light was on through the flush (failures record, entry 30); the figures above come from
+the mended bench, which ran every level at every crossing.
 
 At the locked corners chain_ota reads 51.2 / 52.4 / 48.2 dB at 0.35 V out (tt / ss_cold / ff_hot). No block stopped
-working and the row bench read every crossing without a failed check, so no crossing was added as a row; the
-front_read runs that did not finish are a fault of that bench and are listed in signoff/pending.
+working and the row bench read every crossing without a failed check, so no crossing was added as a row.
 
 ## 4. Mismatch
 
