@@ -36,8 +36,9 @@ difference passes +-35 mV at the column line (thresholds VREF_DIF +- 35 mV x 1.9
 
 The table below gives the figures of one `signoff run signoff/column.toml` on this machine, the run that CI makes.
 Every figure comes from transistor-level netlists: the pixel and the S/H are their extracted layouts
-(capacitance only) and every other block is its xschem schematic, marked "extracted core" below. Hold rows run at
-70 C at each corner and motion over 10 fixed mismatch seeds. The rows are those of the specification, with their
+(capacitance only) and every other block is its xschem schematic, marked "extracted core" below. signoff's own
+table calls these rows "met on the schematic", since most blocks are schematics; the pixel and S/H netlists that it
+simulates are their extractions. Hold rows run at 70 C at each corner and motion over 10 fixed mismatch seeds. The rows are those of the specification, with their
 limits in `signoff/column.limits.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |

@@ -115,7 +115,8 @@ with at least 47 mV of margin at VOUT (R3-1).
 The times below are wall-clock times of the runs of one `signoff run signoff/column.toml` on this machine, with
 all eight cores busy, recorded as a benchmark and not used by any test. The whole run took 29 min 3 s, of which
 the spec rows took 27 min 50 s and the three faults 72 s; `signoff run` of pixel.toml and sh.toml take under half
-a minute each.
+a minute each. The whole of `.ci/run` on a clean clone took 46 min 56 s, while eight motion runs of the 30-seed
+record (section 2) shared the machine with it; the column's figures were the same as in the run above.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -132,5 +133,5 @@ a minute each.
 
 Against the first landing's CI run (8 min 53 s) every read bench is two to four times slower. The causes were
 not measured apart: the extracted core's capacitances, the ramped start, the longer motion sequence and eight
-runs sharing the cores may each take a part. The run is close to the 30-minute aim; cds_lin and the motion seeds set it. Each
+runs sharing the cores may each take a part. The column's run alone is at the 30-minute aim, and cds_lin and the motion seeds set it. Each
 transient run misses the 2-minute aim for a single run under this load, and each motion seed the 3-minute aim.
