@@ -46,7 +46,7 @@ repeats them); the others are rows of `signoff run`.
 | id | test or run | figure | run | status |
 |---|---|---|---|---|
 | R3-1 | operating point of every read bench: no transient fallback, no failed gmin or source stepping, in any run log | none in the 56 bench runs of the CI run (dynamic gmin stepping completes at t = 0 in some ss_cold runs); before, the row bench at ss_cold failed gmin and source stepping and fell back to a transient operating point twice | `signoff run signoff/column.toml` (CI run, extracted core) | met |
-| R3-1 | motion over 30 mismatch seeds at each corner, every seed complete, worst margin of a judged read to its threshold (VOUT at the decision) | ss_cold: 30 of 30 complete, 0 missed, 0 false, worst margin 66.1 mV (must flag) and 47.9 mV (must stay clear); ff_hot: MOTION30_FF; tt: not run on the final circuit (4 seeds of an earlier run complete, margins 56.4 and 49.3 mV) | motion ss_cold, 30 seeds (review, extracted core, row driver with a 5 x 5 um ramp MIM before entry 28 of the failures record); motion ff_hot, 30 seeds (review, extracted core, final circuit) | partly: tt at 30 seeds is listed in signoff/pending |
+| R3-1 | motion over 30 mismatch seeds at each corner, every seed complete, worst margin of a judged read to its threshold (VOUT at the decision) | ss_cold: 30 of 30 complete, 0 missed, 0 false, worst margin 66.1 mV (must flag) and 47.9 mV (must stay clear); ff_hot: 30 of 30 complete, 0 missed, 0 false, worst margin 45.3 mV (must flag) and 45.3 mV (must stay clear), no transient fallback; tt: not run on the final circuit (4 seeds of an earlier run complete, margins 56.4 and 49.3 mV) | motion ss_cold, 30 seeds (review, extracted core, row driver with a 5 x 5 um ramp MIM before entry 28 of the failures record); motion ff_hot, 30 seeds (review, extracted core, final circuit) | partly: tt at 30 seeds is listed in signoff/pending |
 | R3-1 | motion over CI's 10 seeds, final circuit | every seed complete, 0 missed, 0 false; worst margin 55.8 / 64.5 / 46.9 mV (must flag) and 49.1 / 49.0 / 47.7 mV (must stay clear) at tt / ss_cold / ff_hot | motion (CI run, extracted core) | met |
 | R3-2 | lowest level of the summing node (xcol.xdiff.inn) after power-up, held at VCM over power-down and wake | 225 / 143 / 356 mV at tt / ss_cold / ff_hot (was -342 mV at tt); the plates of Cs and Cf stay above 196 mV | row (CI run, extracted core) | met: the node stays above ground |
 | R3-3 | cds_noise on the extracted core, with its breakdown | 552 / 549 / 606 uV at tt / ss_cold / ff_hot; at ff_hot tracking 314 uV, amplify 357 uV, kT/C of the hold caps 104 uV, of Cs and Cf 143 uV | cds_noise (CI run, extracted core) | met with 13 % margin; the estimate's method is unchanged (below) |
