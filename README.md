@@ -84,8 +84,7 @@ are mirrored about the column's axis. The pictures below come from `make picture
 | ![pixel layout](layout/pixel.png) | ![S/H layout](layout/sh.png) |
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints: the model, the sequencer's own bench, reset test and flow, the datasheet, the sixteen-column slice, and
-the 30-seed motion record at tt, which is still to be run on the final circuit.
+prints: the model, the sequencer's own bench, reset test and flow, the datasheet and the sixteen-column slice.
 The design-review findings, the corner crossings and the mismatch runs are in `doc/review.md`; design failures and
 their fixes are in `doc/failures.md`.
 

@@ -46,7 +46,7 @@ repeats them); the others are rows of `signoff run`.
 | id | test or run | figure | run | status |
 |---|---|---|---|---|
 | R3-1 | operating point of every read bench: no transient fallback, no failed gmin or source stepping, in any run log | none in the 56 bench runs of the CI run (dynamic gmin stepping completes at t = 0 in some ss_cold runs); before, the row bench at ss_cold failed gmin and source stepping and fell back to a transient operating point twice | `signoff run signoff/column.toml` (CI run, extracted core) | met |
-| R3-1 | motion over 30 mismatch seeds at each corner, every seed complete, worst margin of a judged read to its threshold (VOUT at the decision) | ss_cold: 30 of 30 complete, 0 missed, 0 false, worst margin 66.1 mV (must flag) and 47.9 mV (must stay clear); ff_hot: 30 of 30 complete, 0 missed, 0 false, worst margin 45.3 mV (must flag) and 45.3 mV (must stay clear), no transient fallback; tt: not run on the final circuit (4 seeds of an earlier run complete, margins 56.4 and 49.3 mV) | motion ss_cold, 30 seeds (review, extracted core, row driver with a 5 x 5 um ramp MIM before entry 28 of the failures record); motion ff_hot, 30 seeds (review, extracted core, final circuit) | partly: tt at 30 seeds is listed in signoff/pending |
+| R3-1 | motion over 30 mismatch seeds at each corner, every seed complete, worst margin of a judged read to its threshold (VOUT at the decision) | tt: 30 of 30 complete, 0 missed, 0 false, worst margin 54.8 mV (must flag) and 46.4 mV (must stay clear); ss_cold: 30 of 30 complete, 0 missed, 0 false, worst margin 64.4 mV and 45.5 mV; ff_hot: 30 of 30 complete, 0 missed, 0 false, worst margin 45.3 mV and 45.3 mV; no transient fallback and no failed stepping in any of the 90 run logs (dynamic gmin stepping completes at t = 0 in 5 tt, 23 ss_cold and 2 ff_hot seeds); an earlier ss_cold run, with the 5 x 5 um ramp MIM in row_drv of entry 28 of the failures record, also completed 30 of 30 (66.1 mV and 47.9 mV) | `signoff sim signoff/column.toml motion --corner C --samples 30` at tt, ss_cold and ff_hot (review, extracted core, final circuit) | met |
 | R3-1 | motion over CI's 10 seeds, final circuit | every seed complete, 0 missed, 0 false; worst margin 55.8 / 64.5 / 46.9 mV (must flag) and 49.1 / 49.0 / 47.7 mV (must stay clear) at tt / ss_cold / ff_hot | motion (CI run, extracted core) | met |
 | R3-2 | lowest level of the summing node (xcol.xdiff.inn) after power-up, held at VCM over power-down and wake | 225 / 143 / 356 mV at tt / ss_cold / ff_hot (was -342 mV at tt); the plates of Cs and Cf stay above 196 mV | row (CI run, extracted core) | met: the node stays above ground |
 | R3-3 | cds_noise on the extracted core, with its breakdown | 552 / 549 / 606 uV at tt / ss_cold / ff_hot; at ff_hot tracking 314 uV, amplify 357 uV, kT/C of the hold caps 104 uV, of Cs and Cf 143 uV | cds_noise (CI run, extracted core) | met with 13 % margin; the estimate's method is unchanged (below) |
@@ -107,8 +107,8 @@ The comparator at VTH_HI reaches its share of the motion window's random budget 
 line, 9.8 mV at VOUT) and passes it by a little: its mean less 3 sigma is -9.86 / -10.08 / -9.85 mV at VOUT, 5.0
 to 5.1 mV at the column line (signoff/dev_mismatch.toml, rows cmp_offset_hi and cmp_offset_lo, of which
 cmp_offset_hi misses by up to 0.28 mV). The S/H pair's sigma is inside its 2.3 mV share. Summed in root-square,
-the window's random terms come to 8.2 mV at the column line against their 8.6 mV budget, and the motion rows hold
-with at least 47 mV of margin at VOUT (R3-1).
+the window's random terms come to 8.2 mV at the column line against their 8.6 mV budget, and over 30 seeds at
+each corner the motion rows hold with at least 45 mV of margin at VOUT (R3-1).
 
 ## 5. Bench run times
 
@@ -116,7 +116,8 @@ The times below are wall-clock times of the runs of one `signoff run signoff/col
 all eight cores busy, recorded as a benchmark and not used by any test. The whole run took 29 min 3 s, of which
 the spec rows took 27 min 50 s and the three faults 72 s; `signoff run` of pixel.toml and sh.toml take under half
 a minute each. The whole of `.ci/run` on a clean clone took 46 min 56 s, while eight motion runs of the 30-seed
-record (section 2) shared the machine with it; the column's figures were the same as in the run above.
+record (section 2) shared the machine with it; the column's figures were the same as in the run above. The CI run
+made when that state landed passed in 27 min 45 s (1665 s).
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
