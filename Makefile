@@ -44,6 +44,9 @@ pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/sh.gds layout/sh.png 200
 
 include rtl/rtl.mk
+include model/model.mk
+include flow/flow.mk
+include doc/plots.mk
 
 # Main job: one row read in both modes at tt
 read: build

@@ -1,6 +1,6 @@
 cds_lin: CDS linear range and INL against the swing on the column line
 * =============================================================================
-* cds_lin.spice: normal reads at 16 light levels in steady state
+* cds_lin.spice: normal reads at 12 light levels in steady state
 * =============================================================================
 * Each level: a restart (flush row), nprecond preconditioning reads and one
 * measured read, 1 ms frames. VOUT is taken against the swing measured on the
@@ -13,8 +13,8 @@ cds_lin: CDS linear range and INL against the swing on the column line
 .param nprecond=1
 .param nper={nprecond + 2}
 .param tlevel={nper*tframe}
-.param istep=1.2p
-.param nlevel=16
+.param istep=1.6p
+.param nlevel=12
 .param tstop={t0 + nlevel*tlevel - tframe + 2.6u}
 
 * ---- sequencer inputs ----------------------------------------------------------------
@@ -45,7 +45,7 @@ run
 
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let vref_cds = 0.45
-let nlevel = 16
+let nlevel = 12
 let nsampled = 0
 let nfail = 0
 * sampled reads per level: the preconditioning ones and the measured one

@@ -129,6 +129,26 @@ else
       end
       echo "settle_awake_us = $&settle_awake_us"
       echo "settle_us = $&settle_us"
+
+      * ---- waveform points for the datasheet, PD release to AMP fall -------------------
+      * Records "wake_point T_US VOUT_MV VOUT_AWAKE_MV", time from the release, both
+      * outputs interpolated between the solver's own points.
+      let npoint = 40
+      let ntime = length(time)
+      let kpoint = 0
+      while kpoint <= npoint
+        let tpoint = tpd + kpoint*(tamp - tpd)/npoint
+        let ibelow = floor(mean(time le tpoint)*ntime + 0.5) - 1
+        let iabove = ibelow + 1
+        let frac = (tpoint - time[ibelow])/(time[iabove] - time[ibelow])
+        let vpoint = v(vout)[ibelow] + frac*(v(vout)[iabove] - v(vout)[ibelow])
+        let vpoint_a = v(vout_a)[ibelow] + frac*(v(vout_a)[iabove] - v(vout_a)[ibelow])
+        let tpoint_us = 1e6*(tpoint - tpd)
+        let vpoint_mv = 1e3*vpoint
+        let vpoint_a_mv = 1e3*vpoint_a
+        echo "wake_point $&tpoint_us $&vpoint_mv $&vpoint_a_mv"
+        let kpoint = kpoint + 1
+      end
     end
   end
 end

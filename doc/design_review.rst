@@ -76,7 +76,7 @@ section 1.
        that the rows test
      - medium
      - 7.8 us slot, column awake about 22 % of the time
-     - sequencer bench (not built yet)
+     - seq_bench: the 1.0 ms hold asserted on every held read
    * - D10
      - the autozero phase puts the OTA in unity feedback, its worst phase
        margin, and the stability row named only the amplify loop

@@ -9,7 +9,9 @@ until this array sees something move.
 
 Every block is at transistor level in ngspice on the kit's devices, and a SystemVerilog sequencer runs the reads,
 co-simulated through d_cosim and Verilator. The pixel and the dual sample-and-hold are drawn in Magic at a column
-pitch of 12.84 um, and every column bench simulates their extracted layouts.
+pitch of 12.84 um, and every column bench simulates their extracted layouts. A Python model of the column
+(`model/column.py`), fitted from block runs at each corner, predicts the fixed-pattern noise, the detection rate
+and the longest frame interval over long frame records. The datasheet is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
@@ -43,8 +45,8 @@ limits in `signoff/column.limits.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| cds_range | cds_lin.range_mv (mV) | >= 250 | 526 | 414 | 602 | extracted core | met |
-| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.021 | 0.020 | 0.005 | extracted core | met |
+| cds_range | cds_lin.range_mv (mV) | >= 250 | 516 | 405 | 592 | extracted core | met |
+| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.027 | 0.024 | 0.013 | extracted core | met |
 | diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core | met |
 | cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise and kT/C) | <= 700 | 552 | 549 | 606 | extracted core | met |
 | motion_set | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
@@ -56,12 +58,19 @@ limits in `signoff/column.limits.toml`.
 | seq_restart (project row) | seq_restart.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
 | diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core | met |
 | pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core | met |
-| model_gain | model_gain.err_pct | <= 2.0 | - | - | - | - | not built yet |
-| seq_bench, seq_reset, seq_slack_*, seq_route | sequencer bench, reset test, flow | - | - | - | - | - | not built yet |
+| model_gain | model_gain.err_pct (%) | <= 2.0 | 0.297 | 0.307 | 0.063 | model against extracted core | met |
+| seq_bench | seq_bench.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
+| seq_reset | seq_reset.unknown_outputs | 0 | 0 | - | - | RTL (Icarus) | met |
+| seq_slack_slow | seq_flow.slack_slow_ns (ns, 5 % derate) | >= 0 | 0.891 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_slack_fast | seq_flow.slack_fast_ns (ns, 5 % derate) | >= 0 | 0.104 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_route | seq_flow.violations | 0 | 0 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
 
-The verdict of that run is SIGNOFF OPEN: every row that fails is on the pending list, and its three planted
-faults are caught (the S/H followers on regular-Vt devices, a follower's n-well tied to VDD in the S/H layout,
-and the sequencer's flush one frame short).
+The sequencer's rows have no process corner: the bench and the reset test run once in Icarus, and the flow
+times its own slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V, which bound the
+specification's range). The verdict of that run is SIGNOFF PASS, and its four planted faults are caught (the S/H
+followers on regular-Vt devices, a follower's n-well tied to VDD in the S/H layout, the sequencer's flush one
+frame short, and the differencing stage's two NMOS bias pins swapped in the column, which the model's row
+catches).
 
 The drawn cells have configurations of their own, of kind analog. Each lists its one cell, checks it with the
 kit's KLayout deck and Magic's full rules, matches it in LVS and judges its row on the extracted netlist at the
@@ -84,9 +93,10 @@ are mirrored about the column's axis. The pictures below come from `make picture
 | ![pixel layout](layout/pixel.png) | ![S/H layout](layout/sh.png) |
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints: the model, the sequencer's own bench, reset test and flow, the datasheet and the sixteen-column slice.
-The design-review findings, the corner crossings and the mismatch runs are in `doc/review.md`; design failures and
-their fixes are in `doc/failures.md`.
+prints: only the sixteen-column slice with shared row drivers, which is later work. The datasheet
+(`doc/datasheet.md`) gives the pins, the timing, the area and the model's predictions. The design-review findings,
+the corner crossings and the mismatch runs are in `doc/review.md`; design failures and their fixes are in
+`doc/failures.md`.
 
 ## 3. Use
 
@@ -98,8 +108,17 @@ Two commands do everything on a fresh machine of this kind:
 | `make test` | the test command: builds everything from source (netlists, layouts, co-simulation library), runs `signoff run` on each configuration in `signoff/` (column, pixel, sh), prints `signoff/pending` and runs the pytest suite |
 
 `.ci/run` installs what CI uses and calls `make test`. Runs outside CI are make targets whose figures are
-recorded in `doc/review.md`: `make review` (the design-review runs), `make crossings` (the corner crossings) and
-`make mismatch` (the comparator's offset over 30 seeds).
+recorded in `doc/review.md` or `doc/datasheet.md`:
+
+| command | what it does |
+|---|---|
+| `make review` | the design-review runs |
+| `make crossings` | the corner crossings |
+| `make mismatch` | the comparator's offset over 30 seeds |
+| `make model-params` | runs model_gain at the three corners and copies each fit to `model/params/CORNER.json` |
+| `make records` | the model's long records (fixed-pattern noise, detection probability, hold error) into `build/records/` |
+| `make plots` | the datasheet's plots in `doc/`, from the last `signoff run` and the records (needs matplotlib 3.11.2) |
+| `make flow` | the sequencer's OpenROAD flow alone, in `build/flow/seq` |
 
 ## 4. Tools
 
@@ -108,8 +127,9 @@ figure against the specification's locked limits at each corner. Its last line i
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The project
 writes no check of its own for what `signoff` checks.
 
-Also used: ngspice 45 (with d_cosim), xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, GNU make, Python 3
-with numpy and pytest, and the sky130A kit under `$PDK_ROOT`.
+Also used: ngspice 45 (with d_cosim), xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts (under `$FLOW_HOME`) and Yosys, GNU make, Python 3 with numpy, scipy and pytest (matplotlib
+for the plots), and the sky130A kit under `$PDK_ROOT`.
 
 ## 5. Files
 
@@ -119,7 +139,9 @@ with numpy and pytest, and the sky130A kit under `$PDK_ROOT`.
 | `spice/` | SPICE above the leaves: sc_diff, window, column |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
 | `layout/` | pixel.tcl and sh.tcl (Magic), picture.py and the two pictures |
-| `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts, `review/` scripts |
+| `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts, `review/` scripts, `model/` the model's block decks |
+| `model/` | column.py (the model), gain.py (the model_gain bench), records.py (long records), params/ (fitted parameters, generated by `make model-params`) |
+| `flow/` | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh |
 | `signoff/` | column.toml, pixel.toml, sh.toml and their locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
-| `tests/` | pytest of the measurement scripts, `seq/` (restart-rule bench), `faults/` (planted faults) |
-| `doc/` | design-review record, review table, failures |
+| `tests/` | pytest of the measurement scripts and the model, `seq/` (restart-rule bench, self-checking bench, reset test), `faults/` (planted faults) |
+| `doc/` | datasheet and its plots (plots.py), design-review record, review table, failures |

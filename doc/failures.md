@@ -188,3 +188,15 @@ operating point, so the photodiode was forward-biased through the flush and ngsp
 small" on the TX source at ff_hot, ff_hot_lv and ff_rc_high, and had not finished after 12 minutes at ss_hot.
 Fix: the bench's light current starts as the flush ends, which leaves the integrated charge as it was. At ff_hot
 all four levels now run and the kick is unchanged (23.6 mV 50 ns after reset).
+
+## 31. Model's difference error had the wrong sign against the transistors (model)
+The first model took a difference read's offset from the block fits (the S/H and the differencing stage driven
+from sources) and left out the photodiode. Its static error after 1 ms at 70 C was +1.8 / +1.0 / +1.8 mV at tt /
+ss_cold / ff_hot, worst over levels, where diff_static reads -2.8 / +3.3 / -4.4 mV, and after 10 ms it was
+-7.5 / -3.5 / -10.9 mV. The blocks' offsets do not appear in the column, where switch charge and the reset
+kick set the static error instead. Fix: model_gain's short read now ends a static scene with a difference read
+after a 19.3 us hold, whose output sets the model's read offset, and the photodiode's dark fall, fitted from a
+block run of the photodiode held at three levels and temperatures, couples into FD through the extracted pixel's
+0.2 fF. The model now lies within 2.2 mV of diff_static at every level and corner. The lowest level of the
+leakage fit (VDD - 0.6 V) also lay outside the follower's fitted span (VDD - 0.55 V), so the hold record could
+not refer it to COL; the follower is now swept down to VDD - 0.6 V.

@@ -32,7 +32,7 @@ repeats them); the others are rows of `signoff run`.
 | D7 | first difference reads after power-up at mid light (5 pA), photodiode forward-biased at the DC start (-0.09 V), with the flush and without it | error of the first read whose old value came from a transfer, then of the next: 3.9 and 1.2 mV with the flush; -224.5 and -327.5 mV without it | flush_first tt (review, first landing); without the flush, the same run on a copy with the planted sequencer fault (flush one frame short, so no flush after power-up) | met: the flush removes the error |
 | D7 | the same with the flush, ramped supply | error of the first read whose old value came from a transfer, then of the next: 1.40 and 0.28 mV; photodiode at the DC start -0.19 V | flush_first tt (review, extracted core) | met |
 | D8 | cds_lin at tt with 1 and with 8 preconditioning frames | range 586 / 590 mV, INL 0.07 / 0.10 % with 1 / 8 preconditioning frames; swing of the dark level 7.9 / 1.9 mV, so the lag after the flush is about 6 mV at dark and under 0.5 mV from the second level up | cds_lin tt (CI run) and cds_lin tt nprecond=8 (review) | recorded; INL holds either way |
-| D9 | 128 rows in 7.8 us slots (390 clocks), frames of about 1 ms | the restart bench reads 128 rows a frame in 7.8 us slots; the 1.0 ms hold assertion comes with the sequencer's own bench | seq_restart | partly: no hold-time assertion yet |
+| D9 | 128 rows in 7.8 us slots (390 or 391 clocks), frames of 1 ms; hold from each row's transfer to the sampling of its old FD value in the next frame's difference read (tolerance +-20 ticks: S1 closes 18 ticks before TX ends within a read, plus a tick of slot rounding) | 49,982 ticks (0.99964 ms) on each of the 1,802 held reads; the column is awake 21.5 % of the time | seq_bench | met |
 | D10 | phase margin of both feedback configurations (limit 60 deg) | worse loop 91.8 / 93.8 / 89.8 deg at tt / ss_cold / ff_hot | ota_loop (CI run, with the summing-node hold switch as load) | met |
 | D11 | photodiode alone at 70 C, drop after 1 ms and 10 ms of dark | 52.0 / 516 mV at tt, 44.7 / 445 mV at ss_cold, 60.9 / 604 mV at ff_hot | front_dark tt, ss_cold, ff_hot 70 C (review) | booked: 1 ms frames keep 0.4 V of swing; 10 ms holds lose the top of the range |
 | D11 | diff_long at 70 C (stretch) | 16.9 / 5.6 / 44.4 mV at tt / ss_cold / ff_hot (first landing); 8.9 / 4.1 / 16.2 mV (extracted core) | diff_long 70 C (CI runs) | met (stretch) since the repairs of section 2 |
@@ -53,15 +53,20 @@ repeats them); the others are rows of `signoff run`.
 | R3-4 | one folder for documents | doc/ holds the design-review record, this table and the failures record | reading | met |
 | R3-5 | column pitch | P = 12.84 um: a 3.00 um photodiode site (dnwell.2, photo.2), 4.50 um to the reset PMOS's n-well (nwell.7), 0.84 um of n-well (nwell.1) and 4.50 um to the next pixel's site. Pixel 12.84 x 12.84 um (164.87 um2), S/H 12.84 x 169.73 um (2179.3 um2), one pitch wide; a 2 x 2 pixel array, a 3 x 3 array with bare deep n-well squares at the sites, two abutted S/H cells and the pixel on top of the S/H are clean in Magic's full rules and the KLayout deck | layout/pixel.tcl, layout/sh.tcl; scratch tiling runs of Magic's DRC and KLayout's deck (review) | met |
 | R3-6 | reset kick with the row-line wire estimates gone, ramp capacitance a kit MIM inside row_drv | see D3 above | front_read (review, extracted core) | met at 50 ns |
-| R3-7 | decks on extracted cells | chain_sh and front_hold read device figures and run with `--schematic` (said in each deck and in `make review`); no other deck probes a pixel or S/H device | reading; chain_sh and front_hold without `--schematic` stop with "no such vector" | met |
+| R3-7 | decks on extracted cells | chain_sh and front_hold read device figures and run with `--schematic` (said in each deck and in `make review`); no other deck probes a pixel or S/H device; the model's block decks (benches/model/) read node voltages and source currents only, and model_gain runs them on the extracted pixel and S/H | reading; chain_sh and front_hold without `--schematic` stop with "no such vector" | met |
 | R3-8 | drawn cells' own configurations list only their cell | signoff/pixel.toml and signoff/sh.toml list one cell each and include the bench's helpers as built netlists; both end SIGNOFF PASS | `signoff run signoff/pixel.toml`, `signoff run signoff/sh.toml` (CI run) | met |
+| R3-9 | FD held by a source at VDD - 0.02 V, - 0.3 V and - 0.6 V and at 0, 27 and 70 C, gmin 1e-22, FD as the deck's ground so that aA currents resolve; a two-junction fit against level and temperature, and its droop over 1 ms at 70 C against a floating-FD transient of the pixel alone (gmin 1e-16) | leakage fit residuals within 0.34 % at 0, 27 and 70 C at every corner (tt: 0.00 / -0.27 / +0.26 % at 0 C, 0.00 / +0.06 / -0.06 % at 70 C); droop at the three levels, model against transistors: -2.13 / -0.55 / -0.54 mV against -2.14 / -0.55 / -0.55 mV at tt, -1.82 / -0.44 / -0.44 against -1.83 / -0.45 / -0.44 mV at ss_cold, -2.51 / -0.68 / -0.67 against -2.52 / -0.69 / -0.68 mV at ff_hot (photodiode floating, its dark fall coupled into FD in both) | model_gain tt, ss_cold, ff_hot (CI run, extracted pixel) | met |
+| R3-10 | scipy in CI | .ci/run pins scipy 1.17.1 beside numpy 2.4.6 and pytest 8.3.4 | reading | met |
 
 The noise estimate is kept as it was, and it is conservative. Its tracking term takes the integrated noise at
 OUT1 twice, so the S/H follower's noise counts three times in all where two samples carry it, and the kT/C of
 the hold capacitors is added to a tracking integral that already holds the switches' noise on them. It also
 takes no credit for the correlation of the two CDS samples at low frequency (0.68 us apart). A first look at tt
 with the correlation and without the double counting gave about 513 uV against 574 uV on the schematic; the
-bench was not changed, as the row is met.
+bench was not changed, as the row is met. The bench takes C1 and C2 as one 15.6 x 15.6 um MIM
+each (about 0.50 pF), while the drawn hold nodes measure 0.549 / 0.616 / 0.487 pF at tt / ss_cold / ff_hot
+(model_gain's capacitance deck on the extracted S/H). The kT/C term is therefore conservative at tt and ss_cold
+and 1.3 % low at ff_hot, where it would add about 0.2 uV to the 606 uV total.
 
 ## 3. Corner crossings
 
@@ -113,26 +118,33 @@ each corner the motion rows hold with at least 45 mV of margin at VOUT (R3-1).
 ## 5. Bench run times
 
 The times below are wall-clock times of the runs of one `signoff run signoff/column.toml` on this machine, with
-all eight cores busy, recorded as a benchmark and not used by any test. The whole run took 29 min 3 s, of which
-the spec rows took 27 min 50 s and the three faults 72 s; `signoff run` of pixel.toml and sh.toml take under half
-a minute each. The whole of `.ci/run` on a clean clone took 46 min 56 s, while eight motion runs of the 30-seed
-record (section 2) shared the machine with it; the column's figures were the same as in the run above. The CI run
-made when that state landed passed in 27 min 45 s (1665 s).
+all eight cores busy and nothing else running, recorded as a benchmark and not used by any test. The whole run
+took 29 min 13 s, of which the spec rows took 26 min 22 s and the four faults 2 min 50 s. The model's fault
+reruns model_gain at the three corners, two at a time, and sets the faults' time. `signoff run` of pixel.toml and
+sh.toml take under half a minute each.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cds_lin (16 levels, 49 reads) | 737 s | 824 s | 764 s |
-| diff_static (70 C) | 240 s | 274 s | 220 s |
-| diff_long (70 C) | 250 s | 226 s | 210 s |
-| motion (one seed of 10) | 231-365 s | 225-328 s | 232-335 s |
-| row | 91 s | 101 s | 97 s |
-| wake | 79 s | 109 s | 95 s |
-| power | 55 s | - | - |
-| pd_leak (70 C) | 43 s | 32 s | 53 s |
-| cds_noise | 10 s | 11 s | 11 s |
-| ota_loop | 3 s | 2 s | 3 s |
+| cds_lin (12 levels, 37 reads) | 440 s | 478 s | 459 s |
+| diff_static (70 C) | 250 s | 219 s | 207 s |
+| diff_long (70 C) | 225 s | 228 s | 211 s |
+| motion (one seed of 10) | 215-263 s | 208-305 s | 264-350 s |
+| model_gain (block decks and a short read) | 154 s | 140 s | 114 s |
+| row | 91 s | 99 s | 90 s |
+| wake | 84 s | 104 s | 105 s |
+| power | 57 s | - | - |
+| pd_leak (70 C) | 45 s | 35 s | 45 s |
+| cds_noise | 11 s | 8 s | 9 s |
+| ota_loop | 3 s | 3 s | 2 s |
+| seq_flow (OpenROAD flow, two cores) | 149 s | - | - |
+| seq_bench (Icarus) | 69 s | - | - |
+| seq_restart (Icarus) | 27 s | - | - |
+| seq_reset (Icarus) | under 1 s | - | - |
 
-Against the first landing's CI run (8 min 53 s) every read bench is two to four times slower. The causes were
-not measured apart: the extracted core's capacitances, the ramped start, the longer motion sequence and eight
-runs sharing the cores may each take a part. The column's run alone is at the 30-minute aim, and cds_lin and the motion seeds set it. Each
-transient run misses the 2-minute aim for a single run under this load, and each motion seed the 3-minute aim.
+cds_lin reads 12 light levels, the least the plan allows, where it read 16 before (1.2 pA steps, now 1.6 pA over
+the same span). The 16-level run of the previous landing gave a range of 526 / 414 / 602 mV and an INL of 0.021 /
+0.020 / 0.005 % at tt / ss_cold / ff_hot; at 12 levels they read 516 / 405 / 592 mV and 0.027 / 0.024 / 0.013 %.
+The range is found on coarser steps and so reads up to one step lower. The change took about 1,000 s of CPU out of
+the run, which made room for the model's bench, its fault and the sequencer's flow without lengthening CI. Each
+transient run still misses the plan's 2-minute aim for a single run under full load, and each motion seed the
+3-minute aim.

@@ -1,0 +1,405 @@
+# coeval-column datasheet
+
+coeval-column is the column readout of an always-on motion-wake image sensor on SKY130 (sky130A, 1.8 V devices).
+One column serves 128 rows of four-transistor pixels. It reads either a correlated double sample (CDS, reset
+minus signal) or the difference between two frames, flags motion with a window comparator, and powers down
+between rows. The floating diffusion (FD) of each pixel is the frame buffer: in difference mode the old value on
+FD is sampled first, FD is then reset and read as usual, and the two hold capacitors are subtracted. The IP goes
+into a battery camera whose main imager sleeps until this array sees something move.
+
+Every level in this datasheet is referred to the column line (COL) unless it is marked as an output level. Every
+figure names the run that made it and says where it comes from:
+
+| source | meaning |
+|---|---|
+| extracted core | transistor level in ngspice, with the pixel and the S/H from their extracted layouts (capacitance only) and every other block from its xschem schematic |
+| schematic | transistor level in ngspice, every block from its xschem schematic |
+| model | the Python model (model/column.py), with its parameters fitted from block runs at the same corner |
+| RTL, flow | the sequencer in Icarus Verilog, or routed by the stock OpenROAD flow |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+70 C, resistors and capacitors low).
+
+## 1. Description
+
+The column contains these blocks, each at transistor level on the kit's devices.
+
+| block | contents |
+|---|---|
+| pixel | photodiode (bench model) behind an NMOS transfer gate (TX), 21 fF MIM on FD, long-channel PMOS hard reset to VDD, NMOS source follower and row select |
+| row_drv | drivers of SEL, TX and RST_B for the active row; RST_B rises as a ramp on a 4 x 4 um MIM so that the reset PMOS's channel charge returns to VDD |
+| col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the 2 uA bench current; power-down takes every bias to its off rail |
+| rows_load | the 127 idle rows on COL |
+| sh | dual sample-and-hold: two transmission gates, C1 = C2 = 0.5 pF MIM (common-centroid), two PMOS lvt source followers in their own n-wells |
+| sc_diff | switched-capacitor differencing stage, Cs = 2 Cf, around a folded-cascode OTA: VOUT = VREF + 2 (V(OUT1) - V(OUT2)) |
+| window | two StrongARM latches against VTH_HI and VTH_LO and an OR of their decisions (FLAG) |
+| seq | the row-read sequencer (rtl/seq.sv), 50 MHz clock |
+
+## 2. Pins
+
+The analog column (spice/column.spice) has the pins below. Controls arrive at logic level and pass through kit
+standard-cell buffers.
+
+| pin | direction | function | level |
+|---|---|---|---|
+| VDD, VSS | supply | supply and ground | 1.62 to 1.98 V |
+| IBIAS | input | bias reference current, into the pin | 2 uA |
+| PDN | analog | photodiode node of the active pixel | - |
+| COL | analog | column line, for probing | 0.25 V to COL at reset |
+| PD | input | power-down, high between reads | logic |
+| SEL_I, TX_I, RST_I | input | row select, transfer and reset (active low) of the active row | logic |
+| S1, S2 | input | sample-and-hold switches of C1 and C2 | logic |
+| AZ, AMP | input | autozero and amplify phases of the differencing stage | logic |
+| CMP | input | comparator clock | logic |
+| MODE | input | 0 normal (CDS), 1 difference | logic |
+| VCM | input | OTA common mode | 0.6 V |
+| VREF_CDS | input | output reference in normal mode | 0.45 V |
+| VREF_DIF | input | output reference in difference mode | 0.8 V |
+| VTH_HI, VTH_LO | input | window thresholds | VREF_DIF +- 35 mV x 1.967 (0.869 V, 0.731 V) |
+| VOUT | output | CDS or difference output | 0.35 to 1.25 V |
+| FLAG | output | motion: VOUT above VTH_HI or below VTH_LO at the last CMP | logic |
+
+The sequencer (rtl/seq.sv) has the pins below. Its outputs drive the column's control inputs of the same names.
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 50 MHz clock; it may be stopped between reads |
+| rst_n | input | asynchronous reset, active low |
+| start | input | starts a row read when the sequencer is idle |
+| mode | input | read mode, taken at start |
+| frame | input | first row of a frame, taken at start |
+| restart | input | starts the flush and mask rule again |
+| flag | input | FLAG from the window comparator |
+| pd, sel, rst_b, tx, s1, s2, az, amp, cmp | output | column controls |
+| mode_q | output | mode of the read in progress |
+| motion | output | FLAG of the last difference read, masked after a restart |
+| busy | output | a read is in progress |
+
+## 3. Operation
+
+### 3.1 Row read
+
+A row read starts when start is high on a clock edge while busy is low, and lasts 84 clock ticks (1.68 us). The
+table below gives each control's window in microseconds from the release of power-down. Normal and difference
+reads differ only in the reset's place: before the first sample in normal mode, between the two samples in
+difference mode. TX falls at the same time in both modes.
+
+| phase | normal (CDS) | difference |
+|---|---|---|
+| PD low, SEL high | 0 to 1.68 | 0 to 1.68 |
+| RST_B low (FD reset, ramped rise) | 0.04 to 0.16 | 0.62 to 0.72 |
+| S1: C1 tracks COL | 0.20 to 0.60 (reset level) | 0.20 to 0.60 (old FD value) |
+| TX high | 0.80 to 0.96 | 0.80 to 0.96 |
+| S2: C2 tracks COL | 0.96 to 1.28 (signal) | 0.96 to 1.28 (new signal) |
+| AZ: Cs on OUT1, OTA in unity feedback | 0.30 to 1.28 | 0.30 to 1.28 |
+| AMP: Cs on OUT2, Cf in feedback | 1.30 to 1.66 | 1.30 to 1.66 |
+| CMP | - | 1.60 to 1.62 |
+
+One character below is one 20 ns clock tick.
+
+```
+PD             ‾‾‾‾____________________________________________________________________________________‾‾‾‾
+SEL            ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____
+RST_B normal   ‾‾‾‾‾‾______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+RST_B diff     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+S1             ______________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________________________________________________
+TX             ____________________________________________‾‾‾‾‾‾‾‾______________________________________
+S2             ____________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
+AZ             ___________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
+AMP            _____________________________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___
+CMP diff       ____________________________________________________________________________________‾_____
+                   |                   |                   |                   |                       |
+                   0                   0.4                 0.8                 1.2                     1.68 us
+```
+
+S2 and AZ open together at 1.28 us, the OTA's feedback switch first, and AMP closes one tick later, so the
+two phases never overlap. CMP fires while AMP is still closed. The output is valid from about 1.50 us (wake settling,
+section 5) until AMP falls at 1.66 us.
+
+The output of a normal read is VOUT = VREF_CDS + G (V_reset - V_signal) and rises with light. The output of a
+difference read is VOUT = VREF_DIF + G (V_old - V_new), where V_old is the value that FD held from the previous
+frame's read, and FLAG is set when VOUT leaves the window VREF_DIF +- 35 mV x 1.967. G is the chain's gain from
+COL to VOUT (about 1.97, section 7).
+
+### 3.2 Frame timing
+
+A frame of 128 rows is read in 1 ms, so each row has a 7.8 us slot and the column is awake for 1.68 us of it
+(22 %). Every FD therefore holds its value for 1.0 ms between two reads of its row, and that hold is the one the
+difference rows of section 5 are specified at. The clock may be stopped between reads.
+
+### 3.3 Power-up, restart and motion mask
+
+After rst_n, and after each restart pulse, every read is a flush row (RST_B low across TX, no sampling, FLAG
+ignored) until the frame input has been seen twice, so the first whole frame after the restart is flushed. The two
+frames after it are read normally with motion held at 0, because their difference reads compare against an FD
+that has not yet received two equal transfers. From the third frame on, motion carries FLAG. A restart inside a
+frame starts the rule again. A host should pulse restart after any gap longer than one frame.
+
+### 3.4 Power-down
+
+Between reads PD is high: every bias goes to its off rail, the reference current's path opens and the row is
+deselected. The column draws 0.18 to 2.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
+CDS output settles within 1 mV of its awake value in at most 1.50 us, inside the 1.68 us read.
+
+## 4. Changes from the photogate original
+
+The technique is that of A 256x256 CMOS Active Pixel Image Sensor with Motion Detection (Dickinson et al., ISSCC
+1995): the floating diffusion serves as an implicit analog frame buffer, and a difference read samples the old FD
+value before the reset (its Figure 4). This design differs in the points below.
+
+| point | original | this design |
+|---|---|---|
+| photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | photodiode behind a transfer transistor (TX pulsed 0.80 to 0.96 us); in simulation a bench model, the kit's photodiode junction (2 x 2 um) with a light current and the pixel's 21 fF MIM on the photodiode node |
+| supply and swing | 5 V and 3.3 V | 1.8 V (1.62 to 1.98 V): a PMOS hard reset to VDD, COL at reset at most 0.62 V at ss_cold and a sink down to 0.25 V leave at least 405 mV of linear range (section 5) |
+| hold buffers | NMOS followers | PMOS lvt followers in their own n-wells, so that the hold level plus a follower's Vsg stays under VDD at 1.62 V |
+| difference output | differential amplifier of the two hold capacitors | switched-capacitor stage of gain 2 around one OTA, with a window comparator and a sequencer |
+| longest frame interval | not set by FD leakage at the original's frame rates | FD leakage sets it: the FD's junctions drain it by a few millivolts in 1 ms at 70 C, and the model gives the longest interval against temperature (section 7) |
+
+The alternative to the implicit buffer is an explicit frame memory beside the array, as in A 0.18 um High
+Dynamic Range NTSC/PAL Imaging System-on-Chip with Embedded DRAM Frame Buffer (Bidermann et al., ISSCC 2003).
+A motion-wake array needs only one stored frame at the pixel, so the implicit buffer costs no area.
+
+## 5. Characteristics
+
+The table below gives the figures of one `signoff run signoff/column.toml` on this machine, the run that CI makes,
+on the circuits of this release. Every row is a row of the specification, with its limit, and holds at the three
+corners. Hold rows run at 70 C at each corner, and the motion rows over 10 fixed mismatch seeds at each corner.
+The run ended SIGNOFF PASS.
+
+| row | figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| CDS linear range | cds_lin.range_mv (mV) | >= 250 | 516 | 405 | 592 | extracted core |
+| CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.027 | 0.024 | 0.013 | extracted core |
+| static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core |
+| CDS noise (estimate from .noise and kT/C) | cds_noise.vn_uv (uV rms) | <= 700 | 552 | 549 | 606 | extracted core |
+| motion flag set, change >= 60 mV | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
+| motion flag clear, change <= 10 mV | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
+| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.49 | 1.45 | 1.50 | extracted core |
+| active power | power.active_uw (uW) | <= 300 | 73.3 | - | - | extracted core |
+| full row read in both modes | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core |
+| OTA phase margin, worse loop | ota_loop.pm_deg (deg) | >= 60 | 91.8 | 93.8 | 89.8 | schematic |
+| model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.297 | 0.307 | 0.063 | model and extracted core |
+| static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core |
+| power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core |
+
+The noise row is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
+the bench integrates .noise of the tracking and amplify configurations and adds the kT/C of C1, C2, Cs and Cf.
+Active power is specified at tt only.
+
+The sequencer's rows come from the same run.
+
+| row | figure | limit | value | source |
+|---|---|---|---|---|
+| self-checking bench against its reference model | seq_bench.failures (checks) | 0 | 0 | RTL (Icarus) |
+| outputs unknown after reset | seq_reset.unknown_outputs | 0 | 0 | RTL (Icarus) |
+| flush, mask and restart rule over 128 rows | seq_restart.failures (checks) | 0 | 0 | RTL (Icarus) |
+| worst slack at the slow corner, 5 % derate | seq_flow.slack_slow_ns (ns) | >= 0 | 0.891 (hold; setup 10.20) | flow |
+| worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.104 (hold; setup 13.98) | flow |
+| routing violations | seq_flow.violations | 0 | 0 | flow |
+
+The drawn blocks have configurations of their own, each with one row on that block alone, its DRC (KLayout deck
+and Magic's full rules) and its LVS match. Both end SIGNOFF PASS in the same CI run.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 5.8 | 2.1 | 5.5 | extracted pixel |
+| signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | extracted S/H |
+
+Outside the locked corners, each block's shortest bench and the row bench were run once at the crossings of
+the supply, temperature and process ranges (`make crossings`, extracted core): ss devices at 0 C and 1.98 V, ff at
+70 C and 1.62 V, ss at 70 C and 1.62 V, ff at 0 C and 1.98 V, and ff and ss devices with the passives at the other
+extreme. No block stopped working and the row bench read every crossing without a failed check. The figures
+are in the design-review table, section 3.
+
+Offsets over 30 mismatch seeds at each corner (`make mismatch` for the comparator, schematic; the S/H pair
+from its extracted layout) are given below in millivolts.
+
+| block | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| StrongARM at VTH_HI | offset mean, sigma (mV at VOUT) | -0.40, 3.15 | -0.51, 3.19 | -0.45, 3.13 |
+| StrongARM at VTH_LO | offset mean, sigma (mV at VOUT) | -0.43, 2.16 | -0.30, 2.19 | -0.39, 2.16 |
+| S/H pair | OUT1 - OUT2 mean, sigma (mV) | 0.08, 2.13 | 0.18, 2.15 | 0.13, 2.11 |
+
+## 6. Area
+
+The pixel and the S/H are drawn at a column pitch of 12.84 um, and their areas come from their extracted
+layouts (signoff's CELL.area_um2). The sequencer's area comes from the OpenROAD flow. The other blocks are not
+drawn yet, and their areas are estimates: the sum of their devices' drawn areas (W x L of every MOS and MIM)
+times two for spacing, wells and wiring.
+
+| block | area (um2) | source |
+|---|---|---|
+| pixel | 164.9 (12.84 x 12.84 um), one of 128 rows | extracted layout |
+| sh | 2179.3 (12.84 x 169.73 um) | extracted layout |
+| seq | 3743.6 (core; 1582.8 of standard cells at 30 % utilisation, die 4252.3) | routed layout (OpenROAD flow, sky130hd) |
+| sc_diff | about 1300 (estimate, its nine standard cells at their footprints) | schematic devices |
+| window | about 2600 (estimate, of which the two 1 pF threshold decoupling MIMs take 970 um2 of devices) | schematic devices |
+| col_bias, col_sink | about 470 (estimate) | schematic devices |
+| row_drv | about 55 (estimate) | schematic devices |
+
+
+One column's readout below the array (S/H, differencing stage, window, bias and sink) comes to about 6,500 um2,
+of which the S/H's 2,179 um2 are drawn. The sequencer and the row drivers serve the whole array, and the 128
+pixels of a column take 21,100 um2.
+
+## 7. Model
+
+### 7.1 Equations
+
+The Python model (model/column.py) writes each read as the chain of the blocks' transfers, with every level
+referred to COL. Its parameters are fitted at each corner by the model_gain bench (model/gain.py), which
+simulates the blocks on their own (the extracted pixel and S/H, the differencing stage from its schematic),
+writes the fit to a parameter file and then compares the model's CDS gain with a short read of the whole
+transistor column. The fits of the three locked corners are kept in model/params/CORNER.json.
+
+| quantity | equation | parameters from |
+|---|---|---|
+| held S/H output, channel k | V_OUTk = a_k + g_k (V - V_0) + c_k (V - V_0)^2 | S/H block run: COL driven by the extracted pixel with FD held by a source, six levels a channel, kit buffers on S1 and S2, the differencing stage as load |
+| normal read | VOUT = VREF_CDS + G_sc (V_OUT1(V_reset) - V_OUT2(V_signal)) + b_cds | differencing-stage block run, OUT1 and OUT2 from sources |
+| CDS gain | G = dVOUT / d(V_reset - V_signal), the best-fit slope over 250 mV from the reset level | the two above |
+| difference read | VOUT = VREF_DIF + G_sc (V_OUT1(V_old + dV_hold) - V_OUT2(V_new)) + b_read | b_read from a static difference read of the transistor column after a 19.3 us hold, inside model_gain |
+| FD leakage | I(V, T) = I_n(T) (1 - exp(-V / V_T)) - I_p(T) (1 - exp(-(VDD - V) / (n V_T))), each term I_0 (T / 300 K)^XTI exp(-E_a / k (1/T - 1/300 K)) | FD held by a source at three levels and 0, 27 and 70 C, gmin 1e-22 |
+| hold change at COL | dV_hold = A_sf(V) (integral of -I(V, T) / C_FD dt + (C_PD,FD / C_FD) dV_PD(t)), dV_PD the photodiode's own dark fall | pixel follower swept from FD; C_FD and C_PD,FD from .ac of holding sources; photodiode held at three levels and temperatures |
+| noise | sigma^2 = kT/C_1 + kT/C_2 + kT (C_s + C_f) / (C_s^2 g^2) + 2 kT/C_FD A_sf^2 (difference read) + sigma_rest^2 | capacitances from the block runs; sigma_rest is the part of cds_noise that is not kT/C |
+| window | VTH = VREF_DIF -+ 35 mV x 1.967, each comparator with its own offset | offsets of the mismatch runs (section 5) |
+
+The parameters that set the main figures are given below for the three corners (model_gain runs of the CI run,
+extracted pixel and S/H).
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| S/H gain g_1, g_2 | 0.9833, 0.9850 | 0.9828, 0.9832 | 0.9843, 0.9854 |
+| differencing gain G_sc, normal and difference mode | 1.9992, 1.9947 | 2.0017, 1.9970 | 1.9943, 1.9944 |
+| CDS gain G of the model | 1.9692 | 1.9674 | 1.9651 |
+| C_FD of an idle row, at VDD - 0.3 V (fF) | 25.2 | 28.9 | 21.9 |
+| hold node C_1 = C_2 (pF) | 0.549 | 0.616 | 0.487 |
+| pixel follower gain A_sf at VDD - 0.3 V | 0.801 | 0.771 | 0.819 |
+| FD leakage at VDD - 0.02 V, 70 C (fA, net) | 44.7 | 44.9 | 44.5 |
+| read offset b_read (mV at VOUT) | -0.85 | +4.53 | -3.37 |
+| read noise, normal and difference read (uV rms at COL) | 552, 727 | 549, 684 | 606, 818 |
+
+The FD leakage fit has seven parameters on nine points, and its residuals are under 0.4 % at every corner. The
+kit's junction models carry no process corner, so the leakage is the same at the three corners within 1 %.
+
+### 7.2 Agreement with the transistors
+
+The model's CDS gain is compared with the transistor column at each corner by the model_gain row of the
+specification (limit 2 %), in the CI run.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| model_gain.err_pct (%) | 0.297 | 0.307 | 0.063 | model against the extracted core |
+| FD droop over 1 ms at 70 C from VDD - 0.02 / - 0.3 / - 0.6 V, model (mV) | -2.13 / -0.55 / -0.54 | -1.82 / -0.44 / -0.44 | -2.51 / -0.68 / -0.67 | model |
+| the same, floating FD of the extracted pixel (mV) | -2.14 / -0.55 / -0.55 | -1.83 / -0.45 / -0.44 | -2.52 / -0.69 / -0.68 | extracted pixel |
+
+The model's static difference error after 1 ms at 70 C is set beside the transistor column's below, at the light
+levels of the diff_static bench (dark, mid and full scale, the model evaluated at the same COL levels).
+
+| 70 C, dark / mid / full scale (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model | -1.33 / -0.86 / -0.87 | +1.81 / +1.98 / +1.96 | -2.96 / -2.27 / -2.27 |
+| diff_static (extracted core) | -1.96 / -1.46 / -2.81 | +1.28 / +3.28 / +1.89 | -3.55 / -3.05 / -4.42 |
+
+The model stays within 2.2 mV of the transistors. It takes its read offset from one light level at the corner's
+own temperature, so it misses how switch charge and the reset kick change with the level and with temperature.
+After a 10 ms hold at 70 C the model can be compared at the dark level only, and only where its swing stays
+inside the follower's fitted span: -4.85 mV against diff_long's -4.62 mV at tt, and -1.15 mV against +1.63 mV at
+ss_cold, where the read offset taken at 0 C misses the hot one. At ff_hot even the dark level (525 mV of swing)
+lies outside the span.
+At the brighter levels the photodiode's dark signal of about 48 mV per ms adds 400 to 500 mV of swing, and the
+read leaves the follower's fitted span and the linear range, which the model does not cover.
+
+### 7.3 Predictions over long records
+
+The records below run on the model with the parameters of section 7.1 (`make records`, seed 1, log in
+build/records/records.log). Each uses fixed seeds and counts of draws.
+
+Column fixed-pattern noise comes from the S/H pair's offset over 10^5 drawn columns. The thresholds' spread adds
+the two comparators' offsets, referred to COL through the chain's gain.
+
+| figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CDS fixed-pattern noise (mV rms at COL) | 2.16 | 2.18 | 2.13 |
+| the same, in % of 250 mV | 0.86 | 0.87 | 0.85 |
+| upper threshold at COL, mean and sigma (mV) | +35.5, 2.68 | +32.8, 2.72 | +36.7, 2.66 |
+| lower threshold at COL, mean and sigma (mV) | -34.6, 2.42 | -37.4, 2.45 | -33.3, 2.40 |
+| columns whose threshold lies outside 10 to 60 mV | 0 of 10^5 | 0 of 10^5 | 0 of 10^5 |
+
+Detection runs 401 true changes from -200 to +200 mV in 1 mV steps, each read 20,000 times (10,000 columns with
+their own offsets, two reads each), with the difference read's noise and the FD droop after a 1 ms hold at the
+level that droops most. The table gives the changes at which a flag becomes likely (probability 0.001) and
+certain (0.999).
+
+| figure (model, 1 ms hold) | tt, 70 C | tt, 27 C | ss_cold, 70 C | ss_cold, 0 C | ff_hot, 70 C |
+|---|---|---|---|---|---|
+| P(flag) = 0.001 at (mV) | -25.6, +28.2 | -26.8, +26.7 | -28.8, +24.8 | -29.3, +24.1 | -23.8, +30.1 |
+| P(flag) = 0.999 at (mV) | -41.5, +45.0 | -43.0, +44.6 | -44.8, +41.8 | -45.5, +42.0 | -39.7, +46.9 |
+| reads flagged at 10 mV or less | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 |
+| reads missed at 60 mV or more | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 |
+
+Every read of 60 mV or more is flagged and none of 10 mV or less, with at least 13 mV of margin at each end.
+
+The static difference error against the hold time, worst over the three FD levels of the leakage fit, sets the
+longest frame interval. FD leakage and the photodiode's coupled dark fall both grow with the hold.
+
+| figure (model, 70 C) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error after 1 ms (mV) | -1.57 | +1.99 | -3.40 |
+| error after 10 ms (mV) | -10.97 | -3.32 | -16.84 |
+| longest frame interval within 20 mV (ms) | 19.8 | 52.7 | 12.4 |
+
+The longest interval is a pessimistic bound: it is set by the highest FD level (20 mV below VDD), which a dark
+pixel can't hold for long at 70 C because its own dark signal moves it down. At 27 C the error stays within
+1.4 mV up to 100 ms at tt. The photodiode's dark signal itself, about 48 mV per ms at 70 C for the bench's
+photodiode, takes linear range away from the light in every frame (design-review finding D11): a frame of
+t ms at 70 C uses about 48 t mV of the range before any light. That share belongs to the photodiode that the
+IP is used with, not to the column.
+
+## 8. Curves
+
+The plots are made by doc/plots.py (`make plots`) from the run logs of the CI run's `signoff run
+signoff/column.toml` and from the model's records. Each names its source on the figure.
+
+The CDS transfer and its INL over 250 mV from dark at the three corners (cds_lin, 12 light levels each in steady
+state, extracted core):
+
+![CDS transfer and INL](cds_transfer.png)
+
+The settling of a normal read from power-down release, against an awake twin column reading the same scene
+(wake, extracted core). The released column is within 1 mV of its twin from about 0.4 us after release; the
+settling time of the row, 1.45 to 1.50 us, is that of the read itself.
+
+![wake settling](wake.png)
+
+The static difference error against the hold time at 0, 27 and 70 C (model), with the transistor points of
+diff_static (1 ms) and diff_long (10 ms) at 70 C (extracted core):
+
+![hold error](hold_error.png)
+
+The probability of a motion flag against the true change on COL after a 1 ms hold (model, detection record):
+
+![detection probability](detection.png)
+
+The drawn blocks, from their GDS (`make pictures`): the pixel (12.84 x 12.84 um) and the S/H (12.84 x 169.73 um,
+column line at the top, outputs at the bottom).
+
+| pixel | S/H |
+|---|---|
+| ![pixel layout](../layout/pixel.png) | ![S/H layout](../layout/sh.png) |
+
+## 9. Verification
+
+CI runs `make test` on a clean machine: it builds the netlists, the layouts and the co-simulation library from
+source, runs `signoff run` on signoff/column.toml, signoff/pixel.toml and signoff/sh.toml, prints the list of
+what is not yet met (signoff/pending) and runs the pytest suite (the measurement scripts, the model and its
+records). Four planted faults, each a patch applied to a copy, must be caught by the row they name:
+
+| fault | slip | caught by |
+|---|---|---|
+| sh_buffers_regular_vt | the S/H followers on regular-Vt PMOS | function_tt (row bench) |
+| sh_follower_well_vdd | a follower's n-well tied to VDD in the S/H layout | function_tt, on the extraction |
+| seq_flush_short | the sequencer's flush one frame short | seq_restart |
+| column_ota_bias_swapped | the differencing stage's two NMOS bias pins swapped where the column instances it | model_gain: the column's CDS gain falls about 13 % below the model's |
+
+The runs of section 5 ended SIGNOFF PASS for signoff/column.toml, signoff/pixel.toml and signoff/sh.toml. The
+only item still open is the sixteen-column slice with shared row drivers, which is later work.
