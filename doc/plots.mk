@@ -23,4 +23,4 @@ records:
 	    --seed $(RECORD_SEED) || exit 1; done; done 2>&1 | tee $(RECORD_DIR)/records.log'
 
 plots: records
-	python3 doc/plots.py --run $(PLOT_RUN) --wake $(WAKE_RUN) --records $(RECORD_DIR) --out doc
+	python3 doc/plots.py --run $(PLOT_RUN) --wake $(WAKE_RUN) --records $(RECORD_DIR) --params $(RECORD_PARAMS) --out doc

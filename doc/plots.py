@@ -25,6 +25,10 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import inl  # noqa: E402
 from records import RecordError, read_records  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import column  # noqa: E402
+from model import records as model_records  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 TEMP_STYLES = {0: ":", 27: "--", 70: "-"}
@@ -201,6 +205,44 @@ def plot_hold_error(run, records_folder):
     return figure, caption(figure, "hold_error", run=run, records=records_folder)
 
 
+def hold_levels(run, bench, corner):
+    """(swing_mv, err_mv) of each light level of a hold bench at 70 C."""
+    path = run_log(run, bench, f"{corner}_temp_70")
+    levels = []
+    for line in path.read_text().splitlines():
+        words = line.replace(":", " ").split()
+        if len(words) == 11 and words[0] == "level" and words[2] == "swing_mv" and words[8] == "err_mv":
+            try:
+                levels.append((float(words[4]), float(words[10])))
+            except ValueError:
+                raise PlotError(f"{path}: '{line.strip()}' is not a level record") from None
+    if len(levels) != 3:
+        raise PlotError(f"{path}: {len(levels)} level records, not 3")
+    return levels
+
+
+def compare_hold(run, params_folder):
+    """The model's static error at each hold bench's own COL levels, beside the bench's."""
+    lines = ["hold benches at 70 C against the model at their COL levels (mV at COL; "
+             "a level below the follower's fitted span has no model value)"]
+    for corner in CORNERS:
+        try:
+            params = column.load_params(Path(params_folder) / f"{corner}.json")
+        except column.ModelError as error:
+            raise PlotError(str(error)) from None
+        lowest = float(column.follower(params["sf_fd_low"], params))
+        for bench, t_hold in (("diff_static", 1e-3), ("diff_long", 1e-2)):
+            cells = []
+            for swing_mv, err_mv in hold_levels(run, bench, corner):
+                level = params["col_reset"] - 1e-3 * swing_mv
+                model_mv = "outside"
+                if level >= lowest:
+                    model_mv = f"{1e3 * float(model_records.static_error(column, params, level, t_hold, 70.0)):+.2f}"
+                cells.append(f"swing {swing_mv:6.1f}: model {model_mv:>7} bench {err_mv:+.2f}")
+            lines.append(f"  {corner:8s} {bench:12s} " + " | ".join(cells))
+    return lines
+
+
 def plot_detection(records_folder):
     figure, axis = plt.subplots(figsize=FIGSIZE, dpi=DPI)
     for corner in CORNERS:
@@ -263,6 +305,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="folder of a signoff run of signoff/column.toml")
     parser.add_argument("--wake", help="folder whose spec/wake holds the wake logs (default: --run)")
     parser.add_argument("--records", default="build/records", help="folder of the model's records")
+    parser.add_argument("--params", default="model/params", help="folder of the model's parameter files")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -286,6 +329,11 @@ def main(argv=None):
         except PlotError as error:
             print(f"error: {name}: {error}", file=sys.stderr)
             return 1
+    try:
+        comparison = compare_hold(run, args.params)
+    except PlotError as error:
+        print(f"error: hold comparison: {error}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, (figure, text) in made.items():
@@ -294,6 +342,7 @@ def main(argv=None):
                                                 "Description": text})
         plt.close(figure)
         print(f"{path}: {text}")
+    print("\n".join(comparison))
     return 0
 
 

@@ -38,7 +38,7 @@ else
 fi
 
 # Build
-if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" "$here/$bench.sv" "$seq_sv"; then
+if ! iverilog -g2012 -Wall -Wno-timescale -I "$here" -o "$work/$bench.vvp" "$here/$bench.sv" "$seq_sv"; then
     echo "icarus.sh: build of $bench failed" >&2
     exit 2
 fi

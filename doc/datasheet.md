@@ -26,7 +26,7 @@ The column contains these blocks, each at transistor level on the kit's devices.
 
 | block | contents |
 |---|---|
-| pixel | photodiode (bench model) behind an NMOS transfer gate (TX), 21 fF MIM on FD, long-channel PMOS hard reset to VDD, NMOS source follower and row select |
+| pixel | photodiode (bench model) behind an NMOS transfer gate (TX), a 3 x 3 um MIM on FD (C_FD about 25 fF in all at tt), long-channel PMOS hard reset to VDD, NMOS source follower and row select |
 | row_drv | drivers of SEL, TX and RST_B for the active row; RST_B rises as a ramp on a 4 x 4 um MIM so that the reset PMOS's channel charge returns to VDD |
 | col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the 2 uA bench current; power-down takes every bias to its off rail |
 | rows_load | the 127 idle rows on COL |
@@ -151,9 +151,10 @@ value before the reset (its Figure 4). This design differs in the points below.
 |---|---|---|
 | photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | photodiode behind a transfer transistor (TX pulsed 0.80 to 0.96 us); in simulation a bench model, the kit's photodiode junction (2 x 2 um) with a light current and the pixel's 21 fF MIM on the photodiode node |
 | supply and swing | 5 V and 3.3 V | 1.8 V (1.62 to 1.98 V): a PMOS hard reset to VDD, COL at reset at most 0.62 V at ss_cold and a sink down to 0.25 V leave at least 405 mV of linear range (section 5) |
-| hold buffers | NMOS followers | PMOS lvt followers in their own n-wells, so that the hold level plus a follower's Vsg stays under VDD at 1.62 V |
-| difference output | differential amplifier of the two hold capacitors | switched-capacitor stage of gain 2 around one OTA, with a window comparator and a sequencer |
-| longest frame interval | not set by FD leakage at the original's frame rates | FD leakage sets it: the FD's junctions drain it by a few millivolts in 1 ms at 70 C, and the model gives the longest interval against temperature (section 7) |
+| hold buffers | a source follower after each hold capacitor, then a column decoder (its Figure 3) | PMOS lvt followers in their own n-wells, so that the hold level plus a follower's Vsg stays under VDD at 1.62 V |
+| difference output | the selected column's two held values into one differential amplifier | a switched-capacitor stage of gain 2 around one OTA in every column, with a window comparator and a sequencer |
+| column fixed-pattern noise | typically 1 to 2 % after the output stage, reduced about tenfold by a further level of sample-and-hold | 0.86 % of 250 mV at tt from the S/H pair's offset, with no further stage (model, section 7.3) |
+| longest frame interval | video frame rates; FD leakage over the integration period is reported as having no significant effect on the difference image under normal exposure | FD leakage sets it: the FD's junctions drain it by up to 2.5 mV in 1 ms at 70 C, and the model gives the longest interval against temperature (section 7) |
 
 The alternative to the implicit buffer is an explicit frame memory beside the array, as in A 0.18 um High
 Dynamic Range NTSC/PAL Imaging System-on-Chip with Embedded DRAM Frame Buffer (Bidermann et al., ISSCC 2003).
@@ -198,7 +199,7 @@ The sequencer's rows come from the same run.
 | routing violations | seq_flow.violations | 0 | 0 | flow |
 
 The drawn blocks have configurations of their own, each with one row on that block alone, its DRC (KLayout deck
-and Magic's full rules) and its LVS match. Both end SIGNOFF PASS in the same CI run.
+and Magic's full rules) and its LVS match. Both end SIGNOFF PASS (`signoff run` of each on this machine).
 
 | configuration | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -237,7 +238,6 @@ times two for spacing, wells and wiring.
 | col_bias, col_sink | about 470 (estimate) | schematic devices |
 | row_drv | about 55 (estimate) | schematic devices |
 
-
 One column's readout below the array (S/H, differencing stage, window, bias and sink) comes to about 6,500 um2,
 of which the S/H's 2,179 um2 are drawn. The sequencer and the row drivers serve the whole array, and the 128
 pixels of a column take 21,100 um2.
@@ -263,8 +263,8 @@ transistor column. The fits of the three locked corners are kept in model/params
 | noise | sigma^2 = kT/C_1 + kT/C_2 + kT (C_s + C_f) / (C_s^2 g^2) + 2 kT/C_FD A_sf^2 (difference read) + sigma_rest^2 | capacitances from the block runs; sigma_rest is the part of cds_noise that is not kT/C |
 | window | VTH = VREF_DIF -+ 35 mV x 1.967, each comparator with its own offset | offsets of the mismatch runs (section 5) |
 
-The parameters that set the main figures are given below for the three corners (model_gain runs of the CI run,
-extracted pixel and S/H).
+The parameters that set the main figures are given below for the three corners (the model_gain runs of the run of
+section 5, extracted pixel and S/H).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -284,7 +284,7 @@ kit's junction models carry no process corner, so the leakage is the same at the
 ### 7.2 Agreement with the transistors
 
 The model's CDS gain is compared with the transistor column at each corner by the model_gain row of the
-specification (limit 2 %), in the CI run.
+specification (limit 2 %), in the run of section 5.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -293,11 +293,12 @@ specification (limit 2 %), in the CI run.
 | the same, floating FD of the extracted pixel (mV) | -2.14 / -0.55 / -0.55 | -1.83 / -0.45 / -0.44 | -2.52 / -0.69 / -0.68 | extracted pixel |
 
 The model's static difference error after 1 ms at 70 C is set beside the transistor column's below, at the light
-levels of the diff_static bench (dark, mid and full scale, the model evaluated at the same COL levels).
+levels of the diff_static bench (dark, mid and full scale, the model evaluated at the same COL levels, as
+`make plots` prints them).
 
 | 70 C, dark / mid / full scale (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model | -1.33 / -0.86 / -0.87 | +1.81 / +1.98 / +1.96 | -2.96 / -2.27 / -2.27 |
+| model | -1.33 / -0.86 / -0.87 | +1.81 / +1.98 / +1.96 | -2.97 / -2.27 / -2.27 |
 | diff_static (extracted core) | -1.96 / -1.46 / -2.81 | +1.28 / +3.28 / +1.89 | -3.55 / -3.05 / -4.42 |
 
 The model stays within 2.2 mV of the transistors. It takes its read offset from one light level at the corner's
@@ -305,8 +306,7 @@ own temperature, so it misses how switch charge and the reset kick change with t
 After a 10 ms hold at 70 C the model can be compared at the dark level only, and only where its swing stays
 inside the follower's fitted span: -4.85 mV against diff_long's -4.62 mV at tt, and -1.15 mV against +1.63 mV at
 ss_cold, where the read offset taken at 0 C misses the hot one. At ff_hot even the dark level (525 mV of swing)
-lies outside the span.
-At the brighter levels the photodiode's dark signal of about 48 mV per ms adds 400 to 500 mV of swing, and the
+lies outside the span. At the brighter levels the photodiode's dark signal of about 48 mV per ms adds 400 to 500 mV of swing, and the
 read leaves the follower's fitted span and the linear range, which the model does not cover.
 
 ### 7.3 Predictions over long records
@@ -357,7 +357,7 @@ IP is used with, not to the column.
 
 ## 8. Curves
 
-The plots are made by doc/plots.py (`make plots`) from the run logs of the CI run's `signoff run
+The plots are made by doc/plots.py (`make plots`) from the run logs of the `signoff run
 signoff/column.toml` and from the model's records. Each names its source on the figure.
 
 The CDS transfer and its INL over 250 mV from dark at the three corners (cds_lin, 12 light levels each in steady
