@@ -121,7 +121,9 @@ The times below are wall-clock times of the runs of one `signoff run signoff/col
 all eight cores busy and nothing else running, recorded as a benchmark and not used by any test. The whole run
 took 29 min 13 s, of which the spec rows took 26 min 22 s and the four faults 2 min 50 s. The model's fault
 reruns model_gain at the three corners, two at a time, and sets the faults' time. `signoff run` of pixel.toml and
-sh.toml take under half a minute each.
+sh.toml take under half a minute each. The whole of `.ci/run` on a clean clone with an empty HOME took 27 min 50 s (1670 s), nothing
+else running, with the column's spec rows at 24 min 54 s and its faults at 2 min 11 s; its figures were those of
+the run above.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
