@@ -27,6 +27,9 @@ except ImportError:
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+from records import RecordError, read_records  # noqa: E402
 STANDARD_CELLS = "sky130_fd_sc_hd.spice"
 CELLS = ("pixel", "sh", "ota", "tgate", "col_bias", "col_sink", "rows_load", "row_drv", "strongarm")
 GENERATOR = "python3 -m model.gain, the model_gain bench of signoff at this corner; make model-params copies it to model/params"
@@ -113,7 +116,7 @@ def write_deck(name, folder, header, netlist, params=None):
 
 
 def run_deck(name, folder, header, netlist, params=None):
-    """Runs one block deck; its log lines, or BenchError on any failure."""
+    """Runs one block deck; its log, or BenchError on any failure."""
     deck = write_deck(name, folder, header, netlist, params)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
@@ -125,26 +128,15 @@ def run_deck(name, folder, header, netlist, params=None):
     for line in lines:
         if re.match(r"\s*(Error|error)\b", line) or "simulation(s) aborted" in line or "Timestep too small" in line:
             raise BenchError(f"{name}: '{line.strip()}', see {log}")
-    return lines
+    return log
 
 
-def records(lines, tag, width, name):
-    """Every 'TAG v1 ... vN' record of a log as an array of rows."""
-    rows = []
-    for line in lines:
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise BenchError(f"{name}: '{line.strip()}' holds a value that is not a number") from None
-        if len(values) != width or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{name}: '{line.strip()}' is not {width} finite numbers")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{name}: no '{tag}' record")
-    return np.array(rows)
+def records(log, tag, width, name):
+    """Every 'TAG v1 ... vN' record of a block deck's log as an array of rows."""
+    try:
+        return np.array(read_records(log, tag, width))
+    except RecordError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 # -----------------------------------------------------------------------------
@@ -332,25 +324,25 @@ def bench():
         return run_deck(name, folder, header, netlist, params)
 
     # ---- pixel follower and C_FD -------------------------------------------------
-    lines = run("pixel_sf")
-    follower, sf_residual = fit_follower(records(lines, "sf_point", 2, "pixel_sf"), vdd)
-    c_fd_selected = float(records(lines, "cfd_selected_point", 1, "pixel_sf")[0, 0])
+    log = run("pixel_sf")
+    follower, sf_residual = fit_follower(records(log, "sf_point", 2, "pixel_sf"), vdd)
+    c_fd_selected = float(records(log, "cfd_selected_point", 1, "pixel_sf")[0, 0])
 
     # ---- FD leakage against level and temperature --------------------------------
-    lines = run("fd_leak")
-    leak_points = records(lines, "leak_point", 3, "fd_leak")
+    log = run("fd_leak")
+    leak_points = records(log, "leak_point", 3, "fd_leak")
     if len(leak_points) != 9:
         raise BenchError(f"fd_leak: {len(leak_points)} of 9 held points")
     leak, leak_model, leak_relative = fit_leak(leak_points, vdd)
-    c_fd = fit_c_fd(records(lines, "cfd_point", 2, "fd_leak"))
+    c_fd = fit_c_fd(records(log, "cfd_point", 2, "fd_leak"))
 
     # ---- photodiode dark current, C_PD and its coupling into FD ---------------------
-    lines = run("pd_dark")
-    dark_points = records(lines, "dark_point", 3, "pd_dark")
+    log = run("pd_dark")
+    dark_points = records(log, "dark_point", 3, "pd_dark")
     if len(dark_points) != 9:
         raise BenchError(f"pd_dark: {len(dark_points)} of 9 held points")
     dark, dark_relative = fit_pd_dark(dark_points)
-    c_pd, c_pd_fd = (float(value) for value in records(lines, "cpd_point", 2, "pd_dark")[0])
+    c_pd, c_pd_fd = (float(value) for value in records(log, "cpd_point", 2, "pd_dark")[0])
 
     # ---- hold nodes and sampling capacitors ---------------------------------------
     caps = records(run("caps"), "cap_point", 4, "caps")[0]
@@ -386,11 +378,11 @@ def bench():
     params["noise_other_v"] = math.sqrt(recorded["cds_noise_v"] ** 2 - ktc)
 
     # ---- transistor read ---------------------------------------------------------------
-    lines = run("cds_read")
-    reads = records(lines, "read_point", 4, "cds_read")
+    log = run("cds_read")
+    reads = records(log, "read_point", 4, "cds_read")
     if len(reads) != 4:
         raise BenchError(f"cds_read: {len(reads)} of 4 reads")
-    static = records(lines, "static_point", 7, "cds_read")
+    static = records(log, "static_point", 7, "cds_read")
     if len(static) != 1:
         raise BenchError(f"cds_read: {len(static)} static difference reads, not 1")
     static = static[0]

@@ -26,14 +26,10 @@ class RecordError(Exception):
 # =============================================================================
 # Recorded mismatch
 # =============================================================================
-# Sigmas of fixed-seed mismatch runs, 30 seeds at each locked corner, in volts.
-# They are figures of runs, not fitted parameters:
-#   sh_pair  V(OUT1) - V(OUT2) of the extracted S/H, both holds on one COL level
-#            (sh_offset, `signoff sim signoff/dev_sh_mismatch.toml sh_offset --samples 30`)
-#   cmp_hi   StrongARM offset at VTH_HI, at VOUT, schematic (strongarm_offset, `make mismatch`)
-#   cmp_lo   StrongARM offset at VTH_LO, at VOUT, schematic (strongarm_offset, `make mismatch`)
-# The runs' means lie within their standard error of zero and are left out.
-# A parameter file that carries its own copy of a sigma must agree with it.
+# Sigmas of fixed-seed mismatch runs, in volts, as model/gain.py writes them into
+# each corner's parameters (its table of recorded figures). They are figures of
+# runs, not fitted parameters. The runs' means lie within their standard error
+# of zero and are left out.
 
 @dataclass(frozen=True)
 class Mismatch:
@@ -42,12 +38,6 @@ class Mismatch:
     cmp_lo: float
 
 
-MISMATCH = {
-    #  corner            sh_pair   cmp_hi    cmp_lo
-    "tt":      Mismatch(2.13e-3, 3.15e-3, 2.16e-3),
-    "ss_cold": Mismatch(2.15e-3, 3.19e-3, 2.19e-3),
-    "ff_hot":  Mismatch(2.11e-3, 3.13e-3, 2.16e-3),
-}
 MISMATCH_KEYS = {"sh_pair": "sh_pair_sigma_v", "cmp_hi": "cmp_sigma_hi_v", "cmp_lo": "cmp_sigma_lo_v"}
 MISMATCH_SOURCE = ("S/H pair: sh_offset over 30 seeds, extracted S/H; "
                    "comparators: strongarm_offset over 30 seeds (make mismatch), schematic")
@@ -90,15 +80,15 @@ def corner_of(params_path):
     return Path(params_path).stem
 
 
-def mismatch_of(corner, params, table=MISMATCH):
-    """The recorded mismatch of a corner, checked against the parameter file's copy."""
-    if corner not in table:
-        raise RecordError(f"no recorded mismatch for corner '{corner}' (recorded: {', '.join(table)})")
-    recorded = table[corner]
+def mismatch_of(params):
+    """The recorded mismatch sigmas that a parameter file carries."""
+    values = {}
     for field, key in MISMATCH_KEYS.items():
-        if key in params and not np.isclose(params[key], getattr(recorded, field), rtol=1e-3, atol=0.0):
-            raise RecordError(f"{key} = {params[key]} in the parameters, {getattr(recorded, field)} recorded at {corner}")
-    return recorded
+        value = params.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+            raise RecordError(f"{key} = {value!r}: the parameters carry no recorded mismatch sigma")
+        values[field] = float(value)
+    return Mismatch(**values)
 
 
 def worst(values, axis=-1):
@@ -398,7 +388,7 @@ def report_hold(errors, levels, corner, interval, note="", temps=HOLD_TEMPS, tim
 # Command line
 # =============================================================================
 def run_fpn(model, params, corner, out, seed):
-    result = fpn(model, params, mismatch_of(corner, params), np.random.default_rng(seed))
+    result = fpn(model, params, mismatch_of(params), np.random.default_rng(seed))
     edges = 1e-3 * np.arange(-12.0, 12.01, 0.5)
     write_csv(Path(out) / f"fpn_{corner}.csv", ["offset_mv", "cds_columns", "trip_hi_columns", "trip_lo_columns"],
               fpn_histogram(result, edges))
@@ -412,7 +402,7 @@ def run_detection(model, params, corner, out, seed):
     level = detection_level(model, params, DETECT_HOLD, DETECT_HOT_C)
     curves = {}
     for temp_c in temps:
-        counts, total = detection(model, params, mismatch_of(corner, params), rng, temp_c, level, changes)
+        counts, total = detection(model, params, mismatch_of(params), rng, temp_c, level, changes)
         noise = float(model.read_noise(params, "diff", temp_c))
         droop = float(model.col_droop(level, DETECT_HOLD, temp_c, params))
         curves[temp_c] = (changes, counts, noise, droop)

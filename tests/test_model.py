@@ -466,9 +466,10 @@ def test_error_pct_both_ways():
     assert gain.error_pct(2.02, 2.0) == pytest.approx(1.0)
 
 
-def test_records_of_a_log():
-    lines = ["noise", "read_point 1 0.79 0.76 0.52", "read_point 2 0.79 0.72 0.60"]
-    assert gain.records(lines, "read_point", 4, "cds_read").shape == (2, 4)
+def test_records_of_a_log(tmp_path):
+    log = tmp_path / "cds_read.log"
+    log.write_text("noise\nread_point 1 0.79 0.76 0.52\nread_point 2 0.79 0.72 0.60\n")
+    assert gain.records(log, "read_point", 4, "cds_read").shape == (2, 4)
 
 
 @pytest.mark.parametrize("lines", [
@@ -477,9 +478,16 @@ def test_records_of_a_log():
     ["read_point 1 0.79 0.76"],
     ["read_point 1 0.79 0.76 nan"],
 ])
-def test_records_refuse_missing_or_garbled_lines(lines):
+def test_records_refuse_missing_or_garbled_lines(tmp_path, lines):
+    log = tmp_path / "cds_read.log"
+    log.write_text("".join(line + "\n" for line in lines))
     with pytest.raises(gain.BenchError):
-        gain.records(lines, "read_point", 4, "cds_read")
+        gain.records(log, "read_point", 4, "cds_read")
+
+
+def test_records_of_a_missing_log_fail(tmp_path):
+    with pytest.raises(gain.BenchError):
+        gain.records(tmp_path / "cds_read.log", "read_point", 4, "cds_read")
 
 
 def test_bench_needs_signoff_environment(monkeypatch):

@@ -204,15 +204,19 @@ def test_a_level_outside_the_follower_fit_is_held_at_its_edge():
 
 
 # ---- missing inputs --------------------------------------------------------------------
-def test_unknown_corner_has_no_mismatch():
-    with pytest.raises(RecordError):
-        records.mismatch_of("nokit", PARAMS)
+RECORDED_SIGMAS = dict(PARAMS, sh_pair_sigma_v=2.13e-3, cmp_sigma_hi_v=3.15e-3, cmp_sigma_lo_v=2.16e-3)
 
 
-def test_parameters_that_disagree_with_the_recorded_mismatch_fail():
-    assert records.mismatch_of("tt", dict(PARAMS, sh_pair_sigma_v=2.13e-3)).sh_pair == 2.13e-3
+def test_mismatch_comes_from_the_parameters():
+    taken = records.mismatch_of(RECORDED_SIGMAS)
+    assert (taken.sh_pair, taken.cmp_hi, taken.cmp_lo) == (2.13e-3, 3.15e-3, 2.16e-3)
+
+
+def test_parameters_without_a_mismatch_sigma_fail():
     with pytest.raises(RecordError):
-        records.mismatch_of("tt", dict(PARAMS, cmp_sigma_hi_v=3.51e-3))
+        records.mismatch_of({key: value for key, value in RECORDED_SIGMAS.items() if key != "cmp_sigma_hi_v"})
+    with pytest.raises(RecordError):
+        records.mismatch_of(dict(RECORDED_SIGMAS, cmp_sigma_lo_v=float("nan")))
 
 
 def test_worst_of_nothing_fails():
