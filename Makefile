@@ -37,6 +37,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of $* wrote no GDS, see build/layout/$*.log"; exit 1; }
 
+# The tile places the built pixel and S/H.
+build/layout/tile.gds: build/layout/pixel.gds build/layout/sh.gds
+
 # Layout pictures for the README, committed
 PYTHON_EXE ?= python3
 pictures: layout

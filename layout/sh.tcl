@@ -5,7 +5,10 @@
 # pixel array and every column is read at the same end. The 2P option with
 # alternate columns read at the two ends was not needed: C1 and C2 fit as one
 # unit-wide stack along the column, and one end keeps the S1, S2 and VBP lines
-# common to the whole array.
+# common to the whole array. The pixel sets P: this floorplan would close at
+# 12.58 um, where the 9.00 um MIM units, their top plates (0.14 um past capm)
+# and on each side a shield, a hold track and half an edge guard at the
+# metal4 minimum of 0.30 um width and space fill the width.
 #
 # Switch 1, follower 1 and load 1 lie on the left of the column axis and their
 # twins on the right, as mirror images. The hold capacitors are one stack
@@ -38,9 +41,21 @@ set y_top    [expr {$y_n + 4.60}]
 set gx_sw    4.60
 set gx_inv   2.00
 
-# H1 and H2 tracks on metal4, at the two edges
-set h1_x     {0.30 0.70}
-set h2_x     [list [expr {$P - 0.70}] [expr {$P - 0.30}]]
+# ---- cell edges ------------------------------------------------------------------
+# Each edge carries a 0.30 um metal4 guard on VSS centred on the edge, which
+# the neighbour draws on the same place, so abutted columns share it. No hold
+# node comes within 0.40 um of an edge: the H1 and H2 tracks lie inside the
+# guards, between them and the shields of the capacitor stack.
+set guard_w  0.30
+set h1_x     {0.56 0.86}
+set h2_x     [list [expr {$P - 0.86}] [expr {$P - 0.56}]]
+set h1_c     [expr {([lindex $h1_x 0] + [lindex $h1_x 1]) / 2.0}]
+set h2_c     [expr {$P - $h1_c}]
+set shield_x {1.16 1.48}
+
+# The n-tap rows reach the cell edges, so their n-well overhangs each edge by
+# the tap enclosure (0.18 um) and overlaps the neighbour's.
+set well_out 0.18
 
 # ---- drawing procedures ----------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -94,11 +109,14 @@ proc sheet_drop {x y} {
     via1 $x $y
 }
 
-# tap row under a metal1 rail, contacts every 0.5 um
-proc tap_row {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.20}] $x2 [expr {$y + 0.20}]
-    rect li $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
-    for {set x [expr {$x1 + 0.35}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.50}]} {
+# Tap row under a metal1 rail, edge to edge, contacts every 0.5 um. The rows
+# of abutted cells merge, and so do their implants: rows that stopped short
+# of the edges left 0.35 um of implant gap at each joint (nsdm.1, psdm.1).
+proc tap_row {diff contact y} {
+    global P
+    rect $diff 0 [expr {$y - 0.20}] $P [expr {$y + 0.20}]
+    rect li 0 [expr {$y - 0.13}] $P [expr {$y + 0.13}]
+    for {set x 0.42} {$x < $P - 0.4} {set x [expr {$x + 0.50}]} {
         square $contact $x $y 0.17
         square mcon $x $y 0.17
     }
@@ -182,19 +200,19 @@ device MLD2 sky130_fd_pr__pfet_01v8 [expr {$P - 0.90 - 5.23}] $y_load 0 {*}$ld
 # the schematic, where the loads turn off through VBP.
 rect m1 0 $y_pd $P [expr {$y_pd + 0.30}]
 rect m1 0 $y_vddb $P [expr {$y_vddb + 0.60}]
-rect nwell 0 0.90 $P 35.30
-tap_row nsubdiff nsubdiffcont 0.30 [expr {$P - 0.30}] [expr {$y_vddb + 0.30}]
+rect nwell -$well_out 0.90 [expr {$P + $well_out}] 35.30
+tap_row nsubdiff nsubdiffcont [expr {$y_vddb + 0.30}]
 
 rect m1 0 $y_vbp $P [expr {$y_vbp + 0.40}]
 
 rect m1 0 $y_vssb $P [expr {$y_vssb + 0.60}]
-tap_row psubdiff psubdiffcont 0.30 [expr {$P - 0.30}] [expr {$y_vssb + 0.30}]
+tap_row psubdiff psubdiffcont [expr {$y_vssb + 0.30}]
 
 # ---- top: VDD, switches, S2, S1, VSS ---------------------------------------------------
 set y_vddt [expr {$y_h + 0.50}]
 rect m1 0 $y_vddt $P [expr {$y_vddt + 0.60}]
-rect nwell 0 [expr {$y_h + 0.10}] $P [expr {$y_p + 2.81}]
-tap_row nsubdiff nsubdiffcont 0.30 [expr {$P - 0.30}] [expr {$y_vddt + 0.30}]
+rect nwell -$well_out [expr {$y_h + 0.10}] [expr {$P + $well_out}] [expr {$y_p + 2.81}]
+tap_row nsubdiff nsubdiffcont [expr {$y_vddt + 0.30}]
 
 set y_s2  [expr {$y_n + 1.80}]
 set y_s1  [expr {$y_n + 2.45}]
@@ -202,7 +220,7 @@ set y_vsst [expr {$y_n + 3.10}]
 rect m1 0 $y_s2 $P [expr {$y_s2 + 0.30}]
 rect m1 0 $y_s1 $P [expr {$y_s1 + 0.30}]
 rect m1 0 $y_vsst $P [expr {$y_vsst + 0.60}]
-tap_row psubdiff psubdiffcont 0.30 [expr {$P - 0.30}] [expr {$y_vsst + 0.30}]
+tap_row psubdiff psubdiffcont [expr {$y_vsst + 0.30}]
 
 # ---- VDD between the two rails, on the axis -------------------------------------------
 rect m2 [expr {$axis - 0.20}] [expr {$y_vddb + 0.10}] [expr {$axis + 0.20}] [expr {$y_vddt + 0.50}]
@@ -211,7 +229,7 @@ via1 $axis [expr {$y_vddt + 0.30}]
 
 # ---- VSS sheet on metal3 -------------------------------------------------------------------
 # bottom plates of every unit, from the lower VSS rail to the upper one
-rect m3 1.22 $y_vssb [expr {$P - 1.22}] [expr {$y_vsst + 0.60}]
+rect m3 1.40 $y_vssb [expr {$P - 1.40}] [expr {$y_vsst + 0.60}]
 foreach x {2.60 10.24} {
     sheet_drop $x [expr {$y_vssb + 0.30}]
 }
@@ -239,7 +257,7 @@ via1 3.52 [expr {$y_p + 3.15}]
 via1 [mirror 3.52] [expr {$y_p + 3.15}]
 twin m2 3.30 [expr {$y_h - 0.24}] 3.74 [expr {$y_p + 3.15}]
 twin m2 [lindex $h1_x 0] [expr {$y_h - 0.24}] 3.74 [expr {$y_h + 0.24}]
-foreach x [list [expr {[lindex $h1_x 0] + 0.20}] [expr {[lindex $h2_x 0] + 0.20}]] {
+foreach x [list $h1_c $h2_c] {
     via2 $x $y_h
     rect m3 [expr {$x - 0.26}] [expr {$y_h - 1.00}] [expr {$x + 0.26}] [expr {$y_h + 0.24}]
     via3 $x [expr {$y_h - 0.70}]
@@ -301,12 +319,12 @@ foreach kind $stack {
     # the shields H1 and H2 coupled by 3.1 fF, and H1 moved by 0.6 % of the
     # step that H2 takes from one row to the next.
     if {$kind != "A"} {
-        rect m4 1.05 [expr {$y + 0.02}] 1.45 [expr {$y + $unit_h + 0.02}]
-        rect m4 1.05 [expr {$y + 0.02}] 1.90 [expr {$y + 0.50}]
+        rect m4 [lindex $shield_x 0] [expr {$y + 0.02}] [lindex $shield_x 1] [expr {$y + $unit_h + 0.02}]
+        rect m4 [lindex $shield_x 0] [expr {$y + 0.02}] 1.90 [expr {$y + 0.50}]
     }
     if {$kind != "B"} {
-        rect m4 [mirror 1.45] [expr {$y + 0.02}] [mirror 1.05] [expr {$y + $unit_h + 0.02}]
-        rect m4 [mirror 1.90] [expr {$y + 0.02}] [mirror 1.05] [expr {$y + 0.50}]
+        rect m4 [mirror [lindex $shield_x 1]] [expr {$y + 0.02}] [mirror [lindex $shield_x 0]] [expr {$y + $unit_h + 0.02}]
+        rect m4 [mirror 1.90] [expr {$y + 0.02}] [mirror [lindex $shield_x 0]] [expr {$y + 0.50}]
     }
     incr index
 }
@@ -316,7 +334,7 @@ twin m4 [lindex $h1_x 0] [expr {$y_sf + 24.80}] [lindex $h1_x 1] [expr {$y_h - 0
 # left follower stripes: source 1.835, drain 3.125, source 4.415
 set y_g [expr {$y_sf + 25.945}]
 twin m1 [lindex $h1_x 0] $y_g 4.25 [expr {$y_g + 0.23}]
-foreach x [list [expr {[lindex $h1_x 0] + 0.20}] [expr {[lindex $h2_x 0] + 0.20}]] {
+foreach x [list $h1_c $h2_c] {
     rect m1 [expr {$x - 0.225}] [expr {$y_g - 0.15}] [expr {$x + 0.225}] [expr {$y_g + 0.40}]
     via1 $x [expr {$y_g + 0.12}]
     rect m2 [expr {$x - 0.24}] [expr {$y_g - 0.90}] [expr {$x + 0.24}] [expr {$y_g + 0.40}]
@@ -350,6 +368,25 @@ twin m2 3.295 0 3.735 [expr {$y_vbp + 0.75}]
 twin m1 3.295 [expr {$y_load + 0.50}] 3.735 [expr {$y_load + 0.94}]
 via1 3.515 [expr {$y_load + 0.72}]
 via1 [mirror 3.515] [expr {$y_load + 0.72}]
+
+# ---- edge guards -----------------------------------------------------------------
+# From the lower VSS rail to the upper one, dropped to both rails on the edge.
+# The guard is repeated on metal2 and metal3, and on metal1 beside the
+# follower gates, because the hold nodes leave their tracks on those layers at
+# the track ends, level with the neighbour's.
+foreach x [list 0 $P] {
+    set half [expr {$guard_w / 2.0}]
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {$x - $half}] [expr {$y_vssb + 0.04}] [expr {$x + $half}] [expr {$y_vsst + 0.56}]
+    }
+    rect m1 [expr {$x - $half}] [expr {$y_g - 1.00}] [expr {$x + $half}] [expr {$y_g + 1.00}]
+    via1 $x [expr {$y_g + 0.12}]
+    foreach y [list [expr {$y_vssb + 0.30}] [expr {$y_vsst + 0.30}]] {
+        via3 $x $y
+        via2 $x $y
+        via1 $x $y
+    }
+}
 
 # ---- loads ---------------------------------------------------------------------------
 # left load stripes: source 1.225, drain 3.515, source 5.805
