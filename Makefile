@@ -45,6 +45,7 @@ PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/pixel.gds layout/pixel.png
 	$(PYTHON_EXE) layout/picture.py build/layout/sh.gds layout/sh.png 200
+	$(PYTHON_EXE) layout/picture.py build/layout/tile.gds layout/tile.png 480
 
 include rtl/rtl.mk
 include model/model.mk

@@ -199,12 +199,22 @@ The sequencer's rows come from the same run.
 | routing violations | seq_flow.violations | 0 | 0 | flow |
 
 The drawn blocks have configurations of their own, each with one row on that block alone, its DRC (KLayout deck
-and Magic's full rules) and its LVS match. Both end SIGNOFF PASS (`signoff run` of each on this machine).
+and Magic's full rules) and its LVS match. A tile of sixteen columns (section 6) has one too, which holds the
+S/H's locked row on column 7 of the tile and a crosstalk row of the project's own. All three end SIGNOFF PASS
+(`signoff run` of each on this machine).
 
 | configuration | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
 | signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 5.8 | 2.1 | 5.5 | extracted pixel |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | extracted S/H |
+| signoff/tile.toml | sh_lin.range_mv (mV), column 7, every other column on the opposite ramp | >= 250 | 544 | 317 | 757 | extracted tile |
+| signoff/tile.toml | crosstalk.held_mv (mV), column 7's held values for a 0.5 V step of columns 6 and 8 during S2 | <= 0.5 | 0.014 | 0.009 | 0.012 | extracted tile |
+
+The tile's range bench samples six levels instead of the single S/H's twenty, so its range is the widest of
+those swings. The crosstalk bench runs once with the step and once without, and takes the difference of each
+held value against column 7's own line after S2. H1 moves by -8.7, -5.2 and -12.4 uV and H2 by -14.2, +9.1 and
++9.0 uV at tt, ss_cold and ff_hot. H2 is still connected to column 7's line when the step comes, so it also
+takes up whatever the step does to that line before S2 opens.
 
 Outside the locked corners, each block's shortest bench and the row bench were run once at the crossings of
 the supply, temperature and process ranges (`make crossings`, extracted core): ss devices at 0 C and 1.98 V, ff at
@@ -223,15 +233,35 @@ from its extracted layout) are given below in millivolts.
 
 ## 6. Area
 
-The pixel and the S/H are drawn at a column pitch of 12.84 um, and their areas come from their extracted
-layouts (signoff's CELL.area_um2). The sequencer's area comes from the OpenROAD flow. The other blocks are not
-drawn yet, and their areas are estimates: the sum of their devices' drawn areas (W x L of every MOS and MIM)
-times two for spacing, wells and wiring.
+The pixel and the S/H are drawn at a column pitch P = 12.84 um, and sixteen columns abut side by side. The
+pixel sets P. The S/H's floorplan would close at 12.58 um, where its 9.00 um wide MIM units, their top plates
+(0.14 um past the capacitor layer) and, on each side, a shield, a hold track and half of the shared edge guard at
+the metal4 minimum of 0.30 um width and space (m4.1, m4.2) fill the width. Its followers' separate n-wells
+(nwell.2a) would allow 11.04 um.
+
+Each S/H edge carries a 0.30 um guard on VSS, centred on the edge on metal2, metal3 and metal4 and drawn
+alike by both neighbours, so that no hold node lies within 0.56 um of an edge. The tap rows and their implants
+run from edge to edge and merge with the neighbour's, and the n-well overhangs each edge by 0.18 um to enclose
+them. The guard's drops to the rails reach 0.26 um past each edge, so signoff's area of a cell alone is larger
+than its footprint at the pitch.
+
+| item | figure | source |
+|---|---|---|
+| hold-node coupling to the neighbour column (H2 of column 6 to H1 of column 7) | 3.8 aF (8.24 fF with the tracks on the edges) | extracted tile |
+| all couplings from column 7's hold nodes to other columns' nets | 0.020 fF, of which 0.006 fF to each neighbour's nearer output | extracted tile |
+| DRC of the tile, KLayout deck and Magic's full rules | 0 errors | signoff/tile.toml |
+| LVS of the tile | 352 devices and 73 ports match | signoff/tile.toml |
+
+The areas below come from the extracted layouts (signoff's CELL.area_um2) and from the footprints at the pitch.
+The sequencer's area comes from the OpenROAD flow. The other blocks are not drawn yet, and their areas are
+estimates: the sum of their devices' drawn areas (W x L of every MOS and MIM) times two for spacing, wells and
+wiring.
 
 | block | area (um2) | source |
 |---|---|---|
 | pixel | 164.9 (12.84 x 12.84 um), one of 128 rows | extracted layout |
-| sh | 2179.3 (12.84 x 169.73 um) | extracted layout |
+| sh | 2179.3 at the pitch (12.84 x 169.73 um); 2267.6 as a cell alone | extracted layout |
+| tile of sixteen columns (a row of pixels over the S/H cells) | 37,507 at the pitch (205.44 x 182.57 um); 37,602 as a cell | extracted layout |
 | seq | 3743.6 (core; 1582.8 of standard cells at 30 % utilisation, die 4252.3) | routed layout (OpenROAD flow, sky130hd) |
 | sc_diff | about 1300 (estimate, its nine standard cells at their footprints) | schematic devices |
 | window | about 2600 (estimate, of which the two 1 pF threshold decoupling MIMs take 970 um2 of devices) | schematic devices |
@@ -387,12 +417,16 @@ column line at the top, outputs at the bottom).
 |---|---|
 | ![pixel layout](../layout/pixel.png) | ![S/H layout](../layout/sh.png) |
 
+The tile of sixteen columns (205.44 x 182.57 um), a row of pixels on top of sixteen S/H cells:
+
+![tile layout](../layout/tile.png)
+
 ## 9. Verification
 
 CI runs `make test` on a clean machine: it builds the netlists, the layouts and the co-simulation library from
-source, runs `signoff run` on signoff/column.toml, signoff/pixel.toml and signoff/sh.toml, prints the list of
-what is not yet met (signoff/pending) and runs the pytest suite (the measurement scripts, the model and its
-records). Four planted faults, each a patch applied to a copy, must be caught by the row they name:
+source, runs `signoff run` on signoff/column.toml, signoff/pixel.toml, signoff/sh.toml and signoff/tile.toml,
+prints the list of what is not yet met (signoff/pending) and runs the pytest suite (the measurement scripts, the
+model and its records). Four planted faults, each a patch applied to a copy, must be caught by the row they name:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -401,5 +435,6 @@ records). Four planted faults, each a patch applied to a copy, must be caught by
 | seq_flush_short | the sequencer's flush one frame short | seq_restart |
 | column_ota_bias_swapped | the differencing stage's two NMOS bias pins swapped where the column instances it | model_gain: the column's CDS gain falls about 13 % below the model's |
 
-The runs of section 5 ended SIGNOFF PASS for signoff/column.toml, signoff/pixel.toml and signoff/sh.toml. The
-only item still open is the sixteen-column slice with shared row drivers, which is later work.
+The runs of section 5 ended SIGNOFF PASS for signoff/column.toml, signoff/pixel.toml, signoff/sh.toml and
+signoff/tile.toml. The only item still open is the sixteen-column slice with shared row drivers, which is later
+work.

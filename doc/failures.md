@@ -200,3 +200,27 @@ block run of the photodiode held at three levels and temperatures, couples into 
 0.2 fF. The model now lies within 2.2 mV of diff_static at every level and corner. The lowest level of the
 leakage fit (VDD - 0.6 V) also lay outside the follower's fitted span (VDD - 0.55 V), so the hold record could
 not refer it to COL; the follower is now swept down to VDD - 0.6 V.
+
+## 45. Hold nodes of adjacent S/H columns coupled by 8.24 fF (sh, R4-4)
+The H1 and H2 metal4 tracks ran on the cell's two edges, so in a row of cells column k's H2 lay 0.60 um from
+column k+1's H1 over about 99 um. The extracted tile of sixteen columns gave 8.24 fF between them. A metal4
+guard on VSS centred on each edge, shared with the neighbour, with the 0.30 um tracks moved 0.56 um in, left
+0.276 fF: the hold nodes still leave their tracks at both ends through via pads on metal1 to metal3, level with
+the neighbour's pads and 0.90 um from them. Repeating the guard on metal3 left 0.129 fF. Fix: the guard runs on
+metal2, metal3 and metal4 from rail to rail, with a metal1 piece beside the follower gates, and the coupling is
+3.8 aF (tile extraction). Moving the pads in put them 0.25 um from the VSS metal3 sheet, against 0.40 um beside
+wide metal3 (met3.3d), so the sheet now stops 1.40 um from each edge.
+
+## 46. Tap-row implants left a gap at each S/H joint (sh, R4-5)
+The four tap rows stopped 0.30 um short of each edge, so abutted cells left 0.35 um of nsdm or psdm between
+their rows against 0.38 um (nsdm.1, psdm.1): 60 errors in the KLayout deck over sixteen cells placed by KLayout
+as built. Magic's rules found none. Fix: the rows, their local interconnect and their implants run edge to edge
+and merge with the neighbour's, and the n-well overhangs each edge by 0.18 um to enclose the n-tap rows
+(diff/tap.10). Sixteen cells placed by KLayout now give no error.
+
+## 47. The tile hid the implant gaps when Magic wrote it (tile)
+The first tile script read the built cells into Magic and wrote the tile with Magic's hierarchical output, which
+paints the merged implants of abutting cells into the top cell. The tile of sixteen old S/H cells therefore
+passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 46. Fix: the tile script
+turns hierarchical output off (`cif *hier write disable`), so the tile GDS holds the cells as built and the
+labels. With the old S/H it now fails nsdm.1 and psdm.1 (30 each), with the new one it passes.
