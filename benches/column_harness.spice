@@ -1,5 +1,5 @@
 * =============================================================================
-* column_harness.spice: column, photodiode, references and sequencer
+* column_harness.spice: column, references and sequencer
 * =============================================================================
 * Included by every bench that reads the column. The including deck supplies
 * the sequencer inputs (nodes *_src, see below) and the light current on pdn,
@@ -17,7 +17,6 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/column.spice
-.include photodiode.spice
 .include seq_drive.spice
 
 * ---- bench levels ----------------------------------------------------------
@@ -49,7 +48,7 @@ rvref_dif vref_dif_src vref_dif 1k
 rvth_hi   vth_hi_src   vth_hi   1k
 rvth_lo   vth_lo_src   vth_lo   1k
 
-* ---- column and photodiode ------------------------------------------------------
+* ---- column ---------------------------------------------------------------------
 xcol vdd 0 ibias pdn pd sel tx rst_b s1 s2_col az_col amp_col cmp mode
 + vcm vref_cds vref_dif vth_hi vth_lo vout flag col column
 
@@ -63,7 +62,6 @@ rlink_amp amp amp_col 1k
 clink_s2  s2_col  0 {1f + skew_s2az*1.443m}
 clink_az  az_col  0 {1f + skew_s2az*1.443m}
 clink_amp amp_col 0 {1f + skew_amp*1.443m}
-xpd pdn 0 photodiode
 
 * ---- sequencer inputs through 1 kOhm ----------------------------------------------
 rclk_en  clk_en_src  clk_en   1k

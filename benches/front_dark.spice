@@ -4,9 +4,9 @@ front_dark: photodiode dark discharge with the transfer gate off
 * =============================================================================
 * Run at 70 C. A flush (RST_B low, TX high) sets the photodiode's reset
 * level; then TX stays off and the row idles for 10 ms in the dark. The
-* pixel stays attached, so TX's junction and channel load the photodiode.
+* photodiode is the pixel's own junction, so TX's junction and channel load
+* it as well.
 .option gmin=1e-16
-.include photodiode.spice
 
 vdd vdd 0 {vdd}
 vrst rst_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 1.4u 0 1.401u {vdd})
@@ -17,7 +17,6 @@ rtx tx_src tx 1k
 rsel sel_src sel 1k
 
 xpix vdd 0 pdn tx rst_b sel col pixel
-xpd pdn 0 photodiode iph=0
 vcol col_src 0 dc 0.5
 rcol col_src col 10k
 

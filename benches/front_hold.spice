@@ -9,7 +9,6 @@ front_hold: floating-diffusion hold drift and junction currents
 * Those are the pixel's own device figures, so the bench runs with
 * --schematic: an extracted pixel renumbers its devices.
 .option gmin=1e-16
-.include photodiode.spice
 
 .param dlevel=0.02
 .param fdlevel={vdd-dlevel}
@@ -26,7 +25,6 @@ rsel sel_src sel 1k
 
 * pixel; the column line is a 0.5 V stand-in through 10 kOhm (row not selected)
 xpix vdd 0 pdn tx rst_b sel col pixel
-xpd pdn 0 photodiode iph=0
 vcol col_src 0 dc 0.5
 rcol col_src col 10k
 

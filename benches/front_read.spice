@@ -3,7 +3,6 @@ front_read: wake, reset and transfer of one pixel on the column line
 * front_read.spice: normal read of one pixel, dark and lit
 * =============================================================================
 .option gmin=1e-16
-.include photodiode.spice
 
 * frame compression
 * The flush ends at 0.35 us and the read's transfer at 2.96 us, so light
@@ -37,7 +36,6 @@ xdrv sel_i tx_i rst_i sel tx rst_b vdd 0 row_drv
 xpix vdd 0 pdn tx rst_b sel col pixel
 * The light starts as the flush ends: lit through the flush, the compressed
 * current forward-biases the photodiode and ngspice stops at TX's edge.
-xpd pdn 0 photodiode
 ilight pdn 0 pwl(0 0 0.35u 0 0.351u {iph})
 xrows col vdd 0 rows_load
 vsink col col_m dc 0

@@ -1,11 +1,11 @@
 * =============================================================================
-* photodiode.spice: bench photodiode, kit junction plus light current
+* photodiode.spice: bench light current on the photodiode node
 * =============================================================================
-* 2 um x 2 um n-well on p-substrate: area 4 um^2, perimeter 8 um, about 5 fF.
-* The pixel's own MIM on PDN carries the rest of C_PD (about 26 fF in all).
+* The junction is drawn in the pixel (DPD): n+ on the substrate, 2.2 x 2.2 um,
+* area 4.84 um^2, perimeter 8.8 um, about 4.7 fF at 1.1 V. With the pixel's
+* MIM on PDN, C_PD is about 30 fF at tt. Only the light is added here.
 * iph is the light current in amperes; benches that compress a frame scale it.
 
 .subckt photodiode PDN VSS iph=0
-xjunction VSS PDN sky130_fd_pr__photodiode area=4 perim=8
 ilight PDN VSS dc {iph}
 .ends photodiode

@@ -34,7 +34,7 @@ vmode    mode_src    0 0
 * ---- light on the power-cycled column ------------------------------------------------
 ilight pdn 0 pwl(0 0 {tpower} {ilight})
 
-* ---- awake twin: own bias, references and photodiode, PD held low ---------------------
+* ---- awake twin: own bias, references and light, PD held low --------------------------
 * PD follows the supply ramp and falls 0.1 us after it, so the twin also
 * starts from power-down.
 ibias_a vdd ibias_a pwl(0 0 {tpower} 2u)
@@ -52,7 +52,6 @@ rvth_hi_a  vth_hi_a_src   vth_hi_a   1k
 rvth_lo_a  vth_lo_a_src   vth_lo_a   1k
 xcola vdd 0 ibias_a pdn_a pd_a sel tx rst_b s1 s2 az amp cmp mode
 + vcm_a vref_cds_a vref_dif_a vth_hi_a vth_lo_a vout_a flag_a col_a column
-xpd_a pdn_a 0 photodiode
 ilight_a pdn_a 0 pwl(0 0 {tpower} {ilight})
 * flag load: the sequencer input it would drive
 cflag_a flag_a 0 20f

@@ -1,15 +1,20 @@
 # =============================================================================
 # pixel.tcl: drawn four-transistor pixel, one column pitch square
 # =============================================================================
-# P = 12.84 um, set along the row by the reserved photodiode site and the
-# reset PMOS's n-well: 3.00 um of deep n-well (dnwell.2, photo.2), 4.50 um to
-# the n-well (nwell.7), 0.84 um of n-well (nwell.1) and 4.50 um again to the
-# next pixel's site (nwell.7).
+# P = 12.84 um is the column pitch that the S/H and the tile are drawn to.
+# The pixel alone could shrink to 7.93 um square, set by the MIMs: they may
+# cover the transistors but not the photodiode, and Magic's capm.2a keeps
+# 0.84 um between any two, neighbours' included, in x or in y. Side by side
+# along the row that is 3.25 + 0.84 + 3.00 + 0.84 = 7.93 um. Nothing else
+# binds: along the row the devices need 6.98 um (photodiode 2.20, diff/tap.3
+# 0.27, TX 0.88, diff/tap.9 0.34, n-well 0.84 by nwell.1, 0.34, follower
+# 0.84, 0.27, select 0.73, 0.27 to the next photodiode), and along the
+# column the MIMs and the top-plate vias' metal3, 1.34 um from any MIM
+# (capm.11), need 3.25 + 1.34 + 0.60 + 1.34 = 6.53 um. Reset wells of
+# neighbouring pixels stay far beyond nwell.2a's 1.27 um.
 #
-# The site is reserved, not drawn: Magic would extract a photo layer as an
-# extra diode, and the bench photodiode stands for it. Only the TX source
-# touches it, at its right edge. No n-well comes within 4.50 um of it, here or
-# in a neighbour, and no MIM or metal above metal1 lies over it.
+# The photodiode is an n+ junction on the substrate, 2.2 um square, with TX's
+# source 0.27 um from its right edge. Nothing above li lies over it.
 
 units internal
 snap internal
@@ -17,17 +22,14 @@ cellname rename (UNNAMED) pixel
 
 # ---- pitch and floorplan (um) ---------------------------------------------
 set P          12.84
-set site_x     {0.42 3.42}
-set site_y     {0.50 3.50}
-set dnwell_gap 4.50
+set pd_x       {0.95 3.15}
+set pd_y       {0.90 3.10}
+set tx_x       3.86
+set wx1        7.92
 set well_w     0.84
 set fd_y       2.00
 
-set wx1 [expr {[lindex $site_x 1] + $dnwell_gap}]
 set wx2 [expr {$wx1 + $well_w}]
-if {abs([lindex $site_x 0] + $P - $wx2 - $dnwell_gap) > 1e-6} {
-    error "n-well strip and next site do not fit the pitch"
-}
 
 # ---- drawing procedures ----------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -99,8 +101,8 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # ---- devices ----------------------------------------------------------------
-# Transfer gate: its source diffusion ends on the site's right edge.
-device MTX  sky130_fd_pr__nfet_01v8 [expr {[lindex $site_x 1] + 0.44}] [expr {$fd_y + 0.155}] 0 \
+# Transfer gate: its source diffusion faces the photodiode, 0.27 um away.
+device MTX  sky130_fd_pr__nfet_01v8 $tx_x [expr {$fd_y + 0.155}] 0 \
     w 0.42 l 0.3 nf 1 guard 0 topc 1 botc 0
 
 # The reset PMOS stands along the n-well strip, width across it. Its own well
@@ -116,8 +118,16 @@ device MSF  sky130_fd_pr__nfet_01v8 9.60 $fd_y 90 \
 device MSEL sky130_fd_pr__nfet_01v8 10.90 1.51 0 \
     w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
 
-device CPD  sky130_fd_pr__cap_mim_m3_1 3.60 5.40 0 w 3.2 l 3.2
+device CPD  sky130_fd_pr__cap_mim_m3_1 3.60 5.40 0 w 3.25 l 3.25
 device CFD  sky130_fd_pr__cap_mim_m3_1 8.56 5.40 0 w 3 l 3
+
+# ---- photodiode -------------------------------------------------------------
+# n+ on the substrate, extracted as diode_pw2nd_05v5 (anode VSS, cathode PDN).
+# Its one contact sits on the edge next to TX and joins TX's source in li,
+# so no metal lies over the junction.
+rect ndiode [lindex $pd_x 0] [lindex $pd_y 0] [lindex $pd_x 1] [lindex $pd_y 1]
+square ndiodec 2.90 $fd_y 0.17
+rect li 2.735 [expr {$fd_y - 0.165}] 3.65 [expr {$fd_y + 0.165}]
 
 # ---- wells and taps ---------------------------------------------------------
 rect nwell $wx1 0 $wx2 $P

@@ -78,13 +78,21 @@ C {devices/lab_pin.sym} 0 290 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {bulk of C_FD (about 22 fF total at tt); MIM leaks nothing} 60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 260 0 0 {name=CPD
 model=cap_mim_m3_1
-W=3.2
-L=3.2
+W=3.25
+L=3.25
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l19 sig_type=std_logic lab=PDN}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {most of C_PD; a leak-free share keeps the 70 C dark signal near 45 mV per ms} 480 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 840 260 0 0 {name=DPD
+model=diode_pw2nd_05v5
+area=4.84
+perim=8.8
+spiceprefix=X}
+C {devices/lab_pin.sym} 840 230 0 1 {name=l21 sig_type=std_logic lab=PDN}
+C {devices/lab_pin.sym} 840 290 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {photodiode, n+ on the substrate, 2.2 um square: the largest whose dark current at 70 C stays under the former junction's} 900 300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=PDN}

@@ -8,7 +8,6 @@ model_gain: floating-diffusion drift over a 1 ms hold at 70 C
 * there, and floating, when its dark current pulls FD down through their
 * coupling capacitance.
 .option gmin=1e-16
-.include $ROOT/benches/photodiode.spice
 
 .param dlevel=0.02
 .param fdlevel={vdd-dlevel}
@@ -25,7 +24,6 @@ rsel sel_src sel 1k
 
 * ---- pixel; the column line is a 0.5 V stand-in through 10 kOhm -------------------
 xpix vdd 0 pdn tx rst_b sel col pixel
-xpd pdn 0 photodiode iph=0
 vpdhold pdhold 0 dc 1.1
 rpdhold pdhold pdn {rpd}
 vcol col_src 0 dc 0.5

@@ -8,7 +8,6 @@ model_gain: floating-diffusion leakage against level and temperature, and hold d
 * because at 1e-16 S gmin alone carries 0.16 fA, more than the junctions
 * at 0 C.
 .option gmin=1e-22 abstol=1e-18
-.include $ROOT/benches/photodiode.spice
 
 .param dlevel=0.02
 .param fdlevel={vdd-dlevel}
@@ -31,7 +30,6 @@ rsel sel_src sel 1k
 
 * ---- pixel; the column line is a 0.5 V stand-in through 10 kOhm -------------------
 xpix vdd vss pdn tx rst_b sel col pixel
-xpd pdn vss photodiode iph=0
 vcol col_src vss dc 0.5
 rcol col_src col 10k
 

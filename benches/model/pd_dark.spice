@@ -7,7 +7,6 @@ model_gain: photodiode dark current against level and temperature, C_PD and its 
 * photodiode, at 0, 27 and 70 C. C_PD and the PDN-FD coupling come from the
 * same source at 1 MHz, the coupling as the current it drives into the held FD.
 .option gmin=1e-22 abstol=1e-18
-.include $ROOT/benches/photodiode.spice
 
 .param pdlevel=1.1
 .param fdlevel={vdd-0.3}
@@ -29,7 +28,6 @@ rsel sel_src sel 1k
 
 * ---- pixel; the column line is a 0.5 V stand-in through 10 kOhm -------------------
 xpix vdd vss pdn tx rst_b sel col pixel
-xpd pdn vss photodiode iph=0
 vcol col_src vss dc 0.5
 rcol col_src col 10k
 
