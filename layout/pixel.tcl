@@ -124,7 +124,7 @@ device CFD  sky130_fd_pr__cap_mim_m3_1 8.56 5.40 0 w 3 l 3
 # ---- photodiode -------------------------------------------------------------
 # n+ on the substrate, extracted as diode_pw2nd_05v5 (anode VSS, cathode PDN).
 # Its one contact sits on the edge next to TX and joins TX's source in li,
-# so no metal lies over the junction.
+# so no metal covers the junction.
 rect ndiode [lindex $pd_x 0] [lindex $pd_y 0] [lindex $pd_x 1] [lindex $pd_y 1]
 square ndiodec 2.90 $fd_y 0.17
 rect li 2.735 [expr {$fd_y - 0.165}] 3.65 [expr {$fd_y + 0.165}]

@@ -92,7 +92,7 @@ perim=8.8
 spiceprefix=X}
 C {devices/lab_pin.sym} 840 230 0 1 {name=l21 sig_type=std_logic lab=PDN}
 C {devices/lab_pin.sym} 840 290 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {photodiode, n+ on the substrate, 2.2 um square: the largest whose dark current at 70 C stays under the former junction's} 900 300 0 0 0.2 0.2 {}
+T {n+ photodiode, 2.2 um square: the largest that keeps its dark current under 1.4 pA at 70 C} 900 300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=PDN}

@@ -26,7 +26,7 @@ The column contains these blocks, each at transistor level on the kit's devices.
 
 | block | contents |
 |---|---|
-| pixel | photodiode (bench model) behind an NMOS transfer gate (TX), a 3 x 3 um MIM on FD (C_FD about 25 fF in all at tt), long-channel PMOS hard reset to VDD, NMOS source follower and row select |
+| pixel | n+ photodiode on the substrate (2.2 x 2.2 um) with a 3.25 x 3.25 um MIM on its node (C_PD about 31 fF in all at tt), an NMOS transfer gate (TX), a 3 x 3 um MIM on FD (C_FD about 25 fF in all at tt), long-channel PMOS hard reset to VDD, NMOS source follower and row select |
 | row_drv | drivers of SEL, TX and RST_B for the active row; RST_B rises as a ramp on a 4 x 4 um MIM so that the reset PMOS's channel charge returns to VDD |
 | col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the 2 uA bench current; power-down takes every bias to its off rail |
 | rows_load | the 127 idle rows on COL |
@@ -149,12 +149,26 @@ value before the reset (its Figure 4). This design differs in the points below.
 
 | point | original | this design |
 |---|---|---|
-| photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | photodiode behind a transfer transistor (TX pulsed 0.80 to 0.96 us); in simulation a bench model, the kit's photodiode junction (2 x 2 um) with a light current and the pixel's 21 fF MIM on the photodiode node |
+| photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | non-pinned n+ photodiode on the substrate behind a transfer transistor (TX pulsed 0.80 to 0.96 us), drawn in the pixel with a MIM on its node; in simulation the light is a current source |
 | supply and swing | 5 V and 3.3 V | 1.8 V (1.62 to 1.98 V): a PMOS hard reset to VDD, COL at reset at most 0.62 V at ss_cold and a sink down to 0.25 V leave at least 405 mV of linear range (section 5) |
 | hold buffers | a source follower after each hold capacitor, then a column decoder (its Figure 3) | PMOS lvt followers in their own n-wells, so that the hold level plus a follower's Vsg stays under VDD at 1.62 V |
 | difference output | the selected column's two held values into one differential amplifier | a switched-capacitor stage of gain 2 around one OTA in every column, with a window comparator and a sequencer |
 | column fixed-pattern noise | typically 1 to 2 % after the output stage, reduced about tenfold by a further level of sample-and-hold | 0.86 % of 250 mV at tt from the S/H pair's offset, with no further stage (model, section 7.3) |
 | longest frame interval | video frame rates; FD leakage over the integration period is reported as having no significant effect on the difference image under normal exposure | FD leakage sets it: the FD's junctions drain it by up to 2.5 mV in 1 ms at 70 C, and the model gives the longest interval against temperature (section 7) |
+
+The photodiode is the pixel's own n+ junction, 2.2 x 2.2 um (area 4.84 um2, perimeter 8.8 um), which Magic
+extracts as diode_pw2nd_05v5, so every column bench simulates the drawn junction. It is the largest square whose
+dark current at 70 C stays under that of the kit photodiode junction that the benches used before (2 x 2 um). The
+table below gives the photodiode node of the extracted pixel, TX's source included, with PDN held at 1.1 V
+(`signoff sim signoff/pixel.toml pd_dark`) and the dark signal of the front_dark bench.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| C_PD at 1.1 V, 70 C (fF) | 30.6 | 35.5 | 26.2 |
+| dark current at 70 C (pA) | 1.41 | 1.41 | 1.41 |
+| dark current at 27 C (fA) | 13.7 | 13.7 | 13.7 |
+| dark signal in 1 ms at 70 C (mV) | 46.1 | 39.5 | 54.5 |
+| dark signal in 10 ms at 70 C (mV) | 458 | 392 | 539 |
 
 The alternative to the implicit buffer is an explicit frame memory beside the array, as in A 0.18 um High
 Dynamic Range NTSC/PAL Imaging System-on-Chip with Embedded DRAM Frame Buffer (Bidermann et al., ISSCC 2003).
@@ -237,6 +251,11 @@ times two for spacing, wells and wiring.
 | window | about 2600 (estimate, of which the two 1 pF threshold decoupling MIMs take 970 um2 of devices) | schematic devices |
 | col_bias, col_sink | about 470 (estimate) | schematic devices |
 | row_drv | about 55 (estimate) | schematic devices |
+
+The pixel's own contents would fit a square of 7.93 um. Its two MIMs may lie over the transistors but not over
+the photodiode, and the MIM spacing rule (capm.2a, 0.84 um in x or in y in Magic's rules, to the neighbours' MIMs
+too) sets that side with the two side by side: 3.25 + 0.84 + 3.00 + 0.84 um. The devices along the row, with the
+reset PMOS's n-well between them, need 6.98 um.
 
 One column's readout below the array (S/H, differencing stage, window, bias and sink) comes to about 6,500 um2,
 of which the S/H's 2,179 um2 are drawn. The sequencer and the row drivers serve the whole array, and the 128

@@ -200,3 +200,18 @@ block run of the photodiode held at three levels and temperatures, couples into 
 0.2 fF. The model now lies within 2.2 mV of diff_static at every level and corner. The lowest level of the
 leakage fit (VDD - 0.6 V) also lay outside the follower's fitted span (VDD - 0.55 V), so the hold record could
 not refer it to COL; the follower is now swept down to VDD - 0.6 V.
+
+## 40. Photodiode site that nothing contacted, and a bench junction of another kind (pixel, R4-6)
+The pixel reserved a 3.00 x 3.00 um deep n-well site with only TX's source on its edge, while every bench added a
+2 x 2 um junction of the kit's photodiode model that no layout held, and the 12.84 um pitch rested on that site
+(nwell.7). A deep n-well cannot be contacted in that space: the kit's ringed photodiode cell is 21.36 um square.
+Fix: the pixel draws its photodiode as an n+ junction on the substrate, 2.2 x 2.2 um (4.84 um2, 8.8 um), whose
+contact joins TX's source in li. Magic extracts it as diode_pw2nd_05v5 and the schematic carries the same device,
+so LVS compares it, and the bench photodiode is now only the light current. An n-well junction was not used
+because the kit has no model for it. The size is the largest square whose dark current at 70 C stays under the
+former junction's, and the CPD MIM grew from 3.20 to 3.25 um to keep C_PD. With PDN held at 1.1 V
+(`signoff sim signoff/pixel.toml pd_dark`, extracted pixel, TX's source included) the dark current at 70 C fell
+from 1.465 to 1.409 pA at every corner, and C_PD went from 30.5, 34.9 and 26.5 fF to 30.6, 35.5 and 26.2 fF at
+tt, ss_cold and ff_hot. The dark signal in 1 ms at 70 C (front_dark, extracted pixel) fell from 48.1, 41.8 and
+55.7 mV to 46.1, 39.5 and 54.5 mV. At 27 C the n+ junction leaks more, 13.7 against 4.9 fA, which is still
+under 0.5 mV in a 1 ms frame.
