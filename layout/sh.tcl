@@ -5,10 +5,10 @@
 # pixel array and every column is read at the same end. The 2P option with
 # alternate columns read at the two ends was not needed: C1 and C2 fit as one
 # unit-wide stack along the column, and one end keeps the S1, S2 and VBP lines
-# common to the whole array. The pixel sets P: this floorplan would close at
-# 12.58 um, where the 9.00 um MIM units, their top plates (0.14 um past capm)
-# and on each side a shield, a hold track and half an edge guard at the
-# metal4 minimum of 0.30 um width and space fill the width.
+# common to the whole array. This floorplan bounds P from below: it would
+# close at 12.58 um, where the 9.00 um MIM units, their top plates (0.14 um
+# past capm) and on each side a shield, a hold track and half an edge guard
+# at the metal4 minimum of 0.30 um width and space fill the width.
 #
 # Switch 1, follower 1 and load 1 lie on the left of the column axis and their
 # twins on the right, as mirror images. The hold capacitors are one stack

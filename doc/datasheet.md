@@ -226,7 +226,7 @@ S/H's locked row on column 7 of the tile and a crosstalk row of the project's ow
 
 The tile's range bench samples six levels instead of the single S/H's twenty, so its range is the widest of
 those swings. The crosstalk bench runs once with the step and once without, and takes the difference of each
-held value against column 7's own line after S2. H1 moves by -8.7, -5.2 and -12.4 uV and H2 by -14.2, +9.1 and
+held value against column 7's own line after S2. H1 moves by -8.8, -5.2 and -12.4 uV and H2 by -14.4, +9.1 and
 +9.0 uV at tt, ss_cold and ff_hot. H2 is still connected to column 7's line when the step comes, so it also
 takes up whatever the step does to that line before S2 opens.
 
@@ -264,7 +264,7 @@ than its footprint at the pitch.
 | hold-node coupling to the neighbour column (H2 of column 6 to H1 of column 7) | 3.8 aF (8.24 fF with the tracks on the edges) | extracted tile |
 | all couplings from column 7's hold nodes to other columns' nets | 0.020 fF, of which 0.006 fF to each neighbour's nearer output | extracted tile |
 | DRC of the tile, KLayout deck and Magic's full rules | 0 errors | signoff/tile.toml |
-| LVS of the tile | 352 devices and 73 ports match | signoff/tile.toml |
+| LVS of the tile | 368 devices and 73 ports match | signoff/tile.toml |
 
 The areas below come from the extracted layouts (signoff's CELL.area_um2) and from the footprints at the pitch.
 The sequencer's area comes from the OpenROAD flow. The other blocks are not drawn yet, and their areas are
