@@ -10,7 +10,6 @@ The held error is the run with the step less the run without it. The
 couplings are read from the extracted tile that the run simulated.
 """
 
-import os
 import re
 from collections import defaultdict
 from pathlib import Path
@@ -35,8 +34,11 @@ def column_of(node):
 
 def couplings(netlist):
     """Capacitance (F) from each hold node of the victim to every net of another column."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RecordError(f"{netlist}: no such netlist")
     found = defaultdict(float)
-    for line in Path(netlist).read_text(errors="replace").splitlines():
+    for line in netlist.read_text(errors="replace").splitlines():
         words = line.lower().split()
         if len(words) < 4 or not words[0].startswith("c"):
             continue
@@ -73,8 +75,7 @@ def main():
     print(f"held_h2_mv = {held_h2:.5f}")
     print(f"held_mv = {max(abs(held_h1), abs(held_h2)):.5f}")
 
-    netlist = Path(os.environ["SIGNOFF_DIR"]) / "cells.spice"
-    found = couplings(netlist)
+    found = couplings(run_log().parent / "cells.spice")
     left = found.get((HOLD_NODES[0], f"xsh{VICTIM - 1}_h2"), 0.0)
     right = found.get((HOLD_NODES[1], f"xsh{VICTIM + 1}_h1"), 0.0)
     print(f"coupling_h1_h2left_ff = {left * 1e15:.5f}")

@@ -445,12 +445,14 @@ The tile of sixteen columns (205.44 x 182.57 um), a row of pixels on top of sixt
 CI runs `make test` on a clean machine: it builds the netlists, the layouts and the co-simulation library from
 source, runs `signoff run` on signoff/column.toml, signoff/pixel.toml, signoff/sh.toml and signoff/tile.toml,
 prints the list of what is not yet met (signoff/pending) and runs the pytest suite (the measurement scripts, the
-model and its records). Four planted faults, each a patch applied to a copy, must be caught by the row they name:
+model and its records). Five planted faults, each a patch applied to a copy, must be caught by the check they
+name:
 
 | fault | slip | caught by |
 |---|---|---|
 | sh_buffers_regular_vt | the S/H followers on regular-Vt PMOS | function_tt (row bench) |
 | sh_follower_well_vdd | a follower's n-well tied to VDD in the S/H layout | function_tt, on the extraction |
+| sh_tap_rows_short | the S/H's tap rows stopping 0.30 um short of the cell edges | the tile's DRC (nsdm.1, psdm.1 at every joint) |
 | seq_flush_short | the sequencer's flush one frame short | seq_restart |
 | column_ota_bias_swapped | the differencing stage's two NMOS bias pins swapped where the column instances it | model_gain: the column's CDS gain falls about 13 % below the model's |
 
