@@ -42,10 +42,10 @@ set gx_sw    4.60
 set gx_inv   2.00
 
 # ---- cell edges ------------------------------------------------------------------
-# Each edge carries a 0.30 um metal4 guard on VSS centred on the edge, which
-# the neighbour draws on the same place, so abutted columns share it. No hold
-# node comes within 0.40 um of an edge: the H1 and H2 tracks lie inside the
-# guards, between them and the shields of the capacitor stack.
+# Each edge carries a 0.30 um guard on VSS (metal2 to metal4) centred on it,
+# which the neighbour draws in the same place, so abutted columns share it.
+# No hold node comes within 0.45 um of an edge: the H1 and H2 tracks lie
+# inside the guards, between them and the shields of the capacitor stack.
 set guard_w  0.30
 set h1_x     {0.56 0.86}
 set h2_x     [list [expr {$P - 0.86}] [expr {$P - 0.56}]]

@@ -254,7 +254,7 @@ the shared edge guard at the metal4 minimum of 0.30 um width and space (m4.1, m4
 followers' separate n-wells (nwell.2a) would allow 11.04 um, and the pixel alone would fit 7.93 um (below).
 
 Each S/H edge carries a 0.30 um guard on VSS, centred on the edge on metal2, metal3 and metal4 and drawn
-alike by both neighbours, so that no hold node lies within 0.56 um of an edge. The tap rows and their implants
+alike by both neighbours, so that no hold node lies within 0.45 um of an edge. The tap rows and their implants
 run from edge to edge and merge with the neighbour's, and the n-well overhangs each edge by 0.18 um to enclose
 them. The guard's drops to the rails reach 0.26 um past each edge, so signoff's area of a cell alone is larger
 than its footprint at the pitch.
