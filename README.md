@@ -20,8 +20,8 @@ The blocks below are connected as in `spice/column.spice`.
 ```
  IBIAS ─► col_bias ── VBN VBNC VBP VBPC (PD turns every bias off) ─────────┬──────────────┬──────────┐
                                                                            │              │          │
- bench photodiode ─► pixel (4T) ─ COL ─┬─ rows_load (127 off rows, wire C)  │              │          │
-   (I_ph + C_PD)   TX RST_B SEL        ├─ col_sink (cascoded NMOS, 4 uA) ───┘              │          │
+ bench light I_ph ─► pixel (4T) ─ COL ─┬─ rows_load (127 off rows, wire C)  │              │          │
+   (n+ photodiode) TX RST_B SEL        ├─ col_sink (cascoded NMOS, 4 uA) ───┘              │          │
         ▲                              └─► sh: TG ─ C1 ─ PMOS follower ─► OUT1 ─┐           │          │
      row_drv                               S1  TG ─ C2 ─ PMOS follower ─► OUT2 ─┴► sc_diff (Cs=2Cf, OTA) ─► VOUT
         ▲                                  S2                         AZ AMP MODE  VCM VREF_CDS VREF_DIF │
@@ -74,23 +74,36 @@ catches).
 
 The drawn cells have configurations of their own, of kind analog. Each lists its one cell, checks it with the
 kit's KLayout deck and Magic's full rules, matches it in LVS and judges its row on the extracted netlist at the
-three corners. Both end SIGNOFF PASS.
+three corners. A tile of sixteen columns (a row of sixteen pixels over sixteen S/H cells, placed by
+`layout/tile.tcl`) has a configuration of the same kind, which takes the S/H's locked limits: its row is the
+S/H's range on the inner column 7 with every other column's line driven, and a row of the project's own bounds the
+crosstalk into a held value from a 0.5 V step of both neighbours' column lines during S2. All three end SIGNOFF
+PASS. Every figure below comes from the extracted layouts.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|---|
-| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 5.8 | 2.1 | 5.5 | 12.84 x 12.84 um (164.9 um2) |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 5.83 | 2.14 | 6.09 | 12.84 x 12.84 um (164.9 um2) |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | 12.84 x 169.73 um (2179.3 um2) |
+| signoff/tile.toml | sh_lin.range_mv (mV), column 7 | >= 250 | 544 | 317 | 757 | 205.44 x 182.57 um (37,507 um2) |
+| signoff/tile.toml | crosstalk.held_mv (mV, project row) | <= 0.5 | 0.014 | 0.009 | 0.012 | |
 
-The pixel's side is the column pitch, 12.84 um: the smallest square that leaves a site for the kit's photodiode
-(a deep n-well under the photo layer, 3 um at least) beside the reset PMOS's n-well, which nwell.7 keeps 4.5 um
-from any deep n-well, its neighbours' included. The site is reserved and not drawn, as the bench photodiode model
-stands for it. The S/H is drawn one pitch wide, so sixteen columns tile side by side under the array. C1 and C2
-are two units each in one stack along the column (dummy, A, B, B, A, dummy), and the followers, loads and switches
-are mirrored about the column's axis. The pictures below come from `make pictures` (layout/picture.py, KLayout).
+The column pitch P is 12.84 um. The S/H is the wider cell and bounds it: its floorplan closes at 12.58 um, where
+its 9.00 um wide MIM units and, on each side, a metal4 shield, a hold track and half of the shared VSS edge guard
+at the metal4 minimum width and space (m4.1, m4.2) fill the width. The pixel alone would fit 7.93 um (capm.2a
+between its two MIMs). Its photodiode is drawn: an n+ junction on the substrate, 2.2 x 2.2 um, on TX's source,
+extracted as sky130_fd_pr__diode_pw2nd_05v5 and matched in LVS; the benches add only the light current. The S/H's
+edges carry a VSS guard shared with the neighbour and its tap rows run from edge to edge, so that sixteen columns
+tile. C1 and C2 are two units each in one stack along the column (dummy, A, B, B, A, dummy), and the followers,
+loads and switches are mirrored about the column's axis. The pictures below come from `make pictures`
+(layout/picture.py, KLayout).
 
 | pixel | S/H (column line at the top, outputs at the bottom) |
 |---|---|
 | ![pixel layout](layout/pixel.png) | ![S/H layout](layout/sh.png) |
+
+The tile of sixteen columns:
+
+![tile layout](layout/tile.png)
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
 prints: only the sixteen-column slice with shared row drivers, which is later work. The datasheet
@@ -136,12 +149,12 @@ for the plots), and the sky130A kit under `$PDK_ROOT`.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: pixel, row_drv, col_sink, col_bias, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
-| `spice/` | SPICE above the leaves: sc_diff, window, column |
+| `spice/` | SPICE above the leaves: sc_diff, window, column, and tile (the LVS schematic of sixteen drawn columns) |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
-| `layout/` | pixel.tcl and sh.tcl (Magic), picture.py and the two pictures |
-| `benches/` | one ngspice deck per bench, the bench harness, the photodiode bench model, `post/` measurement scripts, `review/` scripts, `model/` the model's block decks |
+| `layout/` | pixel.tcl and sh.tcl (Magic), tile.tcl (sixteen columns placed from them), picture.py and the pictures |
+| `benches/` | one ngspice deck per bench, the bench harnesses (column and tile), the photodiode's light current, `post/` measurement scripts, `review/` scripts, `model/` the model's block decks |
 | `model/` | column.py (the model), gain.py (the model_gain bench), records.py (long records), params/ (fitted parameters, generated by `make model-params`) |
 | `flow/` | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh |
-| `signoff/` | column.toml, pixel.toml, sh.toml and their locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
+| `signoff/` | column.toml, pixel.toml, sh.toml, tile.toml and the locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
 | `tests/` | pytest of the measurement scripts and the model, `seq/` (restart-rule bench, self-checking bench, reset test), `faults/` (planted faults) |
 | `doc/` | datasheet and its plots (plots.py), design-review record, review table, failures |
