@@ -1,21 +1,30 @@
 cds_noise: normal-mode CDS noise referred to the column line
 * =============================================================================
-* cds_noise.spice: CDS noise estimate from .noise plus the hold caps' kT/C
+* cds_noise.spice: CDS noise estimate, each sampled term once
 * =============================================================================
-* An estimate: two static configurations of the column, DC controls, no
-* sequencer; the sampled noise of each phase is taken as its integrated
-* output noise, and the kT/C of each capacitor that opens is added.
-*   (a) tracking: PD 0, SEL on, reset and TX off, S1 on, S2 off, AZ on.
-*       Noise at OUT1 over 1 kHz-10 GHz, over the buffer gain gbuf (.ac with
-*       a current into COL). Reset and TX are off, PDN is held at VDD and
-*       FD at VDD through 1 TOhm: no reset noise inside the band (the
-*       reset's kT/C is cancelled by CDS in a read).
-*   (b) amplify: S1, S2 and AZ off, AMP on. Noise at VOUT over G_chain;
-*       VOUT is held near VCM at DC by 0.1 TOhm across Cf.
-* vn^2 = 2 vn_track^2 + vn_amp^2 + kT/C1 + kT/C2 + kT (Cs+Cf)/Cs^2 / gbuf^2
-* C1 = C2: sh.sch XC1, XC2, MIM 15.6 x 15.6 um (0.5 pF); Cs = 2 and Cf = 1
-* units of sc_diff.spice, MIM 10 x 10 um (0.42 and 0.21 pF); each from the
-* kit's MIM parameters at this corner.
+* An estimate from .noise of three static configurations of the column (DC
+* controls, no sequencer). Each sample's variance is the integrated noise of
+* its node while it tracks, and reaches VOUT by its own transfer:
+*
+*   term     configuration        node and transfer to VOUT
+*   hold1    S1, AZ on            H1, through follower 1 and G
+*   hold2    S2, AZ on, S1 off    H2, through follower 2 and G
+*   frozen   S2, AZ on, S1 off    charge on INN when the feedback switch opens:
+*                                 NG V(INN) - G V(OUT1) - (G/2) V(CFB)
+*   amp      AMP on               VOUT, continuous
+*
+* NG and G are measured in the amplify configuration (VCM to VOUT, OUT2 to
+* VOUT). The switch resistance of each hold is inside its .noise, so kT/C
+* is not added again. Follower 1's own noise at the end of autozero is in
+* the frozen term and follower 2's in amp. Every term is referred to the
+* column line by the chain gain G x gbuf.
+*
+* Credits. The band is 1 kHz to 10 GHz. Below 1 kHz each term is common to
+* samples taken within 1.1 us of each other and cancels in the difference
+* (power gain under 5e-5 at 1 kHz). Inside the band no correlation is
+* credited: the pixel follower's flicker in hold1 and hold2, and the OTA's
+* noise in frozen and amp, are summed as independent. The FD reset's kT/C
+* is common to both samples of a normal read and is left out.
 .option gmin=1e-16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/column.spice
@@ -26,11 +35,6 @@ cds_noise: normal-mode CDS noise referred to the column line
 .param gchain=1.967
 .param vth_hi={vref_dif + 35m*gchain} vth_lo={vref_dif - 35m*gchain}
 
-* ---- capacitors at this corner, from the kit's MIM model ---------------------------------
-.param c_hold={sw_cap_mim_ca*(15.6 + sw_cap_mim_dw*1e6)*(15.6 + sw_cap_mim_dw*1e6)}
-.param c_unit={sw_cap_mim_ca*(10 + sw_cap_mim_dw*1e6)*(10 + sw_cap_mim_dw*1e6)}
-bc_hold nc_hold 0 v={c_hold*1e12}
-bc_unit nc_unit 0 v={c_unit*1e12}
 * simulator temperature in degrees C
 btemp ntemp 0 v=temper
 
@@ -39,7 +43,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias dc 2u
 
 * ---- references through 1 kOhm ----------------------------------------------------------
-vvcm      vcm_src      0 {vcm}
+vvcm      vcm_src      0 {vcm} ac 1
 vvref_cds vref_cds_src 0 {vref_cds}
 vvref_dif vref_dif_src 0 {vref_dif}
 vvth_hi   vth_hi_src   0 {vth_hi}
@@ -50,15 +54,15 @@ rvref_dif vref_dif_src vref_dif 1k
 rvth_hi   vth_hi_src   vth_hi   1k
 rvth_lo   vth_lo_src   vth_lo   1k
 
-* ---- controls through 1 kOhm: configuration (a) -----------------------------------------
+* ---- controls through 1 kOhm: amplify first --------------------------------------------
 vpd   pd_src   0 0
 vsel  sel_src  0 {vdd}
 vtx   tx_src   0 0
 vrst  rst_src  0 {vdd}
-vs1   s1_src   0 {vdd}
+vs1   s1_src   0 0
 vs2   s2_src   0 0
-vaz   az_src   0 {vdd}
-vamp  amp_src  0 0
+vaz   az_src   0 0
+vamp  amp_src  0 {vdd}
 vcmp  cmp_src  0 0
 vmode mode_src 0 0
 rpd   pd_src   pd   1k
@@ -78,21 +82,29 @@ xcol vdd 0 ibias pdn pd sel tx rst s1 s2 az amp cmp mode
 xpd pdn 0 photodiode
 vpdn pdn_src 0 {vdd}
 rpdn pdn_src pdn 1k
-* flag load: the sequencer input it would drive
+* flag load: the sequencer input and its wire
 cflag flag 0 20f
 
 * ---- DC paths for the floating nodes, noiseless ------------------------------------------
-* Hazard: leakage alone leaves FD near 0.8 V and C2 near 1.45 V in an
-* operating point, and the amplifier's loop is open at DC through Cf.
+* Hazard: leakage alone leaves FD near 0.8 V and a held C1 or C2 near 1.45 V
+* in an operating point, and the amplifier's loop is open at DC through Cf.
 * The corners of 0.1-1 TOhm lie below 10 Hz.
 vfd_set fd_set 0 {vdd}
 rfd_set fd_set xcol.xpix.fd 1e12 noisy=0
 rfb_set vout xcol.xdiff.inn 1e11 noisy=0
-* C2 holds the dark signal: COL's level
+* held C1 and C2 at COL's level
+rh1_set col xcol.xsh.h1 1e12 noisy=0
 rh2_set col xcol.xsh.h2 1e12 noisy=0
 
-* ---- test current into the column line ------------------------------------------------
-iinj 0 col dc 0 ac 1
+* ---- test sources, AC off until used; VCM is the noise input ---------------------------------------------------
+iinj  0 col        dc 0 ac 0
+iout2 0 xcol.out2  dc 0 ac 0
+
+* ---- charge frozen on INN, as seen at VOUT --------------------------------------------
+* frozen = ng V(INN) - g V(CSB) - (g/2) V(CFB); the gains are set once measured
+efz_inn  fz_inn  0      xcol.xdiff.inn 0 1
+efz_csb  fz_csb  fz_inn xcol.xdiff.csb  0 -2
+efz_cfb  frozen  fz_csb  xcol.xdiff.cfb 0 -1
 
 .control
 set num_threads=1
@@ -101,86 +113,155 @@ echo "gmin = 1e-16"
 * makes a new plot, and a plot's vectors are not seen from the next.
 set nfail = 0
 
-* ---- corner values -----------------------------------------------------------------------
+* ==========================================================================
+* Amplify: S1, S2 and AZ off, AMP on
+* ==========================================================================
 op
-let kt_ = 1.380649e-23*(273.15 + v(ntemp))
-let c1_ = 1e-12*v(nc_hold)
-let cu_ = 1e-12*v(nc_unit)
-let vsup_ = v(vdd)
 let temp_ = v(ntemp)
-set kt = "$&kt_"
-set c1 = "$&c1_"
-set cunit = "$&cu_"
-set vsup = "$&vsup_"
+let vsup_ = v(vdd)
 set temp_c = "$&temp_"
-
-* ---- (a) tracking: levels, buffer gain, noise at OUT1 -------------------------------------
-let fd_a = v(xcol.xpix.fd)
-let col_a = v(col)
-let out1_a = v(xcol.out1)
-echo "track: fd_v = $&fd_a col_v = $&col_a out1_v = $&out1_a"
-if fd_a < $vsup - 0.1 | col_a < 0.25 | out1_a > $vsup - 0.1
-  echo "cds_noise: tracking operating point out of range"
-  set nfail = 1
-end
-ac dec 10 1k 1k
-let gbuf_ = real(v(xcol.out1)/v(col))
-set gbuf = "$&gbuf_"
-* the integrated noise's plot is the current one after noise
-noise v(xcol.out1) iinj dec 20 1k 10G
-let on_ = onoise_total
-set on_track = "$&on_"
-
-* ---- (b) amplify: levels, noise at VOUT ------------------------------------------------------
-alter @vs1[dc] = 0
-alter @vaz[dc] = 0
-alter @vamp[dc] = $vsup
-op
-let vout_b = v(vout)
-let inn_b = v(xcol.xdiff.inn)
-let out2_b = v(xcol.out2)
-let h2_b = v(xcol.xsh.h2)
-echo "amplify: vout_v = $&vout_b inn_v = $&inn_b out2_v = $&out2_b h2_v = $&h2_b"
-if vout_b < 0.35 | vout_b > 1.25 | out2_b > $vsup - 0.1 | h2_b < 0.25
+set vsup = "$&vsup_"
+let vout_a = v(vout)
+let inn_a = v(xcol.xdiff.inn)
+let out2_a = v(xcol.out2)
+let h2_a = v(xcol.xsh.h2)
+echo "amplify: vout_v = $&vout_a inn_v = $&inn_a out2_v = $&out2_a h2_v = $&h2_a"
+if vout_a < 0.35 | vout_a > 1.25 | out2_a > $vsup - 0.1 | h2_a < 0.25
   echo "cds_noise: amplify operating point out of range"
   set nfail = 1
 end
-noise v(vout) iinj dec 20 1k 10G
-let on_amp = onoise_total
 
-* ---- total -------------------------------------------------------------------------------------
-if $nfail > 0 | $gbuf < 0.5 | $gbuf > 1.1
-  echo "cds_noise: gbuf = $gbuf; no figure"
+* noise gain, VCM to VOUT
+ac dec 1 10k 10k
+let ng_ = real(v(vout)/v(vcm))
+set ng = "$&ng_"
+
+* signal gain, OUT2 to VOUT
+alter @vvcm[acmag] = 0
+alter @iout2[acmag] = 1
+ac dec 1 10k 10k
+let g_ = -real(v(vout)/v(xcol.out2))
+set g = "$&g_"
+alter @iout2[acmag] = 0
+alter @vvcm[acmag] = 1
+
+noise v(vout) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_amp = "$&on_"
+
+* ==========================================================================
+* End of autozero: S2 tracks, AZ on, C1 held
+* ==========================================================================
+alter @vamp[dc] = 0
+alter @vs2[dc] = $vsup
+alter @vaz[dc] = $vsup
+op
+let col_z = v(col)
+let out1_z = v(xcol.out1)
+let out2_z = v(xcol.out2)
+let inn_z = v(xcol.xdiff.inn)
+echo "autozero: col_v = $&col_z out1_v = $&out1_z out2_v = $&out2_z inn_v = $&inn_z"
+if col_z < 0.25 | out1_z > $vsup - 0.1 | out2_z > $vsup - 0.1
+  echo "cds_noise: autozero operating point out of range"
+  set nfail = 1
+end
+
+* follower 2's gain
+alter @vvcm[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 1 1k 1k
+let gbuf2_ = real(v(xcol.out2)/v(col))
+set gbuf2 = "$&gbuf2_"
+alter @iinj[acmag] = 0
+alter @vvcm[acmag] = 1
+
+noise v(xcol.xsh.h2) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_h2 = "$&on_"
+
+let gcfb_ = -$g/2
+alter @efz_inn[gain] = $ng
+alter @efz_csb[gain] = -$g
+alter @efz_cfb[gain] = $&gcfb_
+noise v(frozen) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_frozen = "$&on_"
+
+* parts of the frozen term, each alone
+noise v(xcol.xdiff.inn) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_inn = "$&on_"
+noise v(xcol.out1) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_out1 = "$&on_"
+
+* ==========================================================================
+* Reset sample: S1 tracks, AZ on
+* ==========================================================================
+alter @vs2[dc] = 0
+alter @vs1[dc] = $vsup
+op
+let fd_t = v(xcol.xpix.fd)
+let col_t = v(col)
+let out1_t = v(xcol.out1)
+echo "track: fd_v = $&fd_t col_v = $&col_t out1_v = $&out1_t"
+if fd_t < $vsup - 0.1 | col_t < 0.25 | out1_t > $vsup - 0.1
+  echo "cds_noise: tracking operating point out of range"
+  set nfail = 1
+end
+
+* follower 1's gain
+alter @vvcm[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 1 1k 1k
+let gbuf1_ = real(v(xcol.out1)/v(col))
+set gbuf1 = "$&gbuf1_"
+alter @iinj[acmag] = 0
+alter @vvcm[acmag] = 1
+
+noise v(xcol.xsh.h1) vvcm dec 20 1k 10G
+let on_ = onoise_total
+set on_h1 = "$&on_"
+
+* ==========================================================================
+* Sum
+* ==========================================================================
+if $nfail > 0 | $gbuf1 < 0.5 | $gbuf1 > 1.1 | $gbuf2 < 0.5 | $gbuf2 > 1.1 | $g < 1.5 | $g > 2.1 | $ng < 2 | $ng > 4
+  echo "cds_noise: gbuf1 = $gbuf1 gbuf2 = $gbuf2 g = $g ng = $ng; no figure"
 else
-  let gbuf = $gbuf
-  let kt = $kt
-  let c1 = $c1
-  let cs = 2*$cunit
-  let cf = $cunit
-  let vn_track = $on_track/gbuf
-  let vn_amp = on_amp/1.967
-  let ktc_hold = kt/c1
-  let ktc_diff = kt*(cs + cf)/(cs*cs)/(gbuf*gbuf)
-  let vn2 = 2*vn_track^2 + vn_amp^2 + 2*ktc_hold + ktc_diff
+  let g = $g
+  let ng = $ng
+  let gbuf = 0.5*($gbuf1 + $gbuf2)
+  let chain = g*gbuf
+  let hold1 = g*$gbuf1*$on_h1/chain
+  let hold2 = g*$gbuf2*$on_h2/chain
+  let frozen = $on_frozen/chain
+  let amp = $on_amp/chain
+  let vn2 = hold1^2 + hold2^2 + frozen^2 + amp^2
   let vn_uv = 1e6*sqrt(vn2)
+
   let temp_c = $temp_c
-  let c1_pf = 1e12*c1
-  let cs_pf = 1e12*cs
-  let cf_pf = 1e12*cf
-  let track_uv = 1e6*vn_track
-  let amp_uv = 1e6*vn_amp
-  let ktc_hold_uv = 1e6*sqrt(ktc_hold)
-  let ktc_diff_uv = 1e6*sqrt(ktc_diff)
-  echo "estimate: 2 tracking + amplify .noise, kT/C of C1, C2 and Cs+Cf"
+  let gbuf1 = $gbuf1
+  let gbuf2 = $gbuf2
+  let inn_out_uv = 1e6*$on_inn
+  let out1_out_uv = 1e6*$on_out1
+  let hold1_uv = 1e6*hold1
+  let hold2_uv = 1e6*hold2
+  let frozen_uv = 1e6*frozen
+  let amp_uv = 1e6*amp
+  echo "estimate: hold1, hold2, frozen autozero charge and amplify, each once"
   echo "temp_c = $&temp_c"
-  echo "c1_pf = $&c1_pf"
-  echo "cs_pf = $&cs_pf"
-  echo "cf_pf = $&cf_pf"
-  echo "gbuf = $&gbuf"
-  echo "track_uv = $&track_uv"
+  echo "gbuf1 = $&gbuf1"
+  echo "gbuf2 = $&gbuf2"
+  echo "signal_gain = $&g"
+  echo "noise_gain = $&ng"
+  echo "chain_gain = $&chain"
+  echo "inn_az_uv = $&inn_out_uv"
+  echo "out1_az_uv = $&out1_out_uv"
+  echo "hold1_uv = $&hold1_uv"
+  echo "hold2_uv = $&hold2_uv"
+  echo "frozen_uv = $&frozen_uv"
   echo "amp_uv = $&amp_uv"
-  echo "ktc_hold_uv = $&ktc_hold_uv"
-  echo "ktc_diff_uv = $&ktc_diff_uv"
   echo "vn_uv = $&vn_uv"
 end
 .endc
