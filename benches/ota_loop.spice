@@ -39,16 +39,19 @@ xsh     col VDD VDD out1 out2 vbp VSS VDD VSS sh
 
 * switches, as held in each phase
 xtdif   VREF    vrefs   VDD    VSS    VDD VSS tgate
-xsin1   out1    csb     AZ     AZN    VDD VSS tgate
+xsin1a  out1    csb     AZ     AZN    VDD VSS tgate
+xsin1b  out1    csb     AZ     AZN    VDD VSS tgate
 xsref   vrefs   cfb     AZ     AZN    VDD VSS tgate
 xsfbz   B       inn     AZ     AZN    VDD VSS tgate
-xsin2   out2    csb     AMP    AMPN   VDD VSS tgate
-xsfba   B       cfb     AMP    AMPN   VDD VSS tgate
+xsin2a  out2    csb     AMP    AMPN   VDD VSS tgate
+xsin2b  out2    csb     AMP    AMPN   VDD VSS tgate
+xsfbaa  B       cfb     AMP    AMPN   VDD VSS tgate
+xsfbab  B       cfb     AMP    AMPN   VDD VSS tgate
 xshold  inn     VCM     VSS    VDD    VDD VSS tgate
 
-xcs1    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcs2    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcf1    inn     cfb     sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xcs1    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcs2    inn     csb     sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcf1    inn     cfb     sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 
 * DC path for the summing node in amplify (pole near 30 Hz)
 rdc     B       inn     1e10

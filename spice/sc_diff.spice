@@ -31,13 +31,18 @@ xtdif   VREF_DIF vref   mode_e mode_n VDD VSS tgate
 
 * ---- switches -------------------------------------------------------------------
 * autozero: Cs on OUT1, Cf on the reference, OTA in unity feedback
-xsin1   OUT1   csb      az_s   az_sn  VDD VSS tgate
+xsin1a  OUT1   csb      az_s   az_sn  VDD VSS tgate
+xsin1b  OUT1   csb      az_s   az_sn  VDD VSS tgate
 xsref   vref   cfb      az_s   az_sn  VDD VSS tgate
 xsfbz   VOUT   inn      az_f   az_n   VDD VSS tgate
 
 * amplify: Cs on OUT2, Cf from INN to VOUT
-xsin2   OUT2   csb      amp_e  amp_n  VDD VSS tgate
-xsfba   VOUT   cfb      amp_e  amp_n  VDD VSS tgate
+* Two switches in parallel on each plate of Cs and on Cf's feedback side:
+* with one, the switch in series with Cs adds a slow settling tail in AMP.
+xsin2a  OUT2   csb      amp_e  amp_n  VDD VSS tgate
+xsin2b  OUT2   csb      amp_e  amp_n  VDD VSS tgate
+xsfbaa  VOUT   cfb      amp_e  amp_n  VDD VSS tgate
+xsfbab  VOUT   cfb      amp_e  amp_n  VDD VSS tgate
 
 * ---- summing-node hold ------------------------------------------------------------
 * With every switch open INN floats with the plates of Cs and Cf. At wake VBN
@@ -50,15 +55,17 @@ xhold2  PD     hold     VSS VSS VDD VDD hold_n sky130_fd_sc_hd__nor2_1
 xshold  inn    VCM      hold   hold_n VDD VSS tgate
 
 * ---- capacitors: 3 equal units, Cs = 2 units, Cf = 1 ------------------------------
-* 10 x 10 um units (about 0.21 pF): kT/C of Cs 100 uV, gain set by unit ratio.
+* 10 x 25 um units (about 0.51 pF), 10 um wide to fit the column's pitch in one
+* line. The OTA's noise frozen on INN at the end of autozero scales as
+* 1/sqrt(C) and sets the read noise; gain set by unit ratio.
 * c0 (top plate) on the summing node INN, bottom plates on driven nodes.
-xcs1    inn    csb      sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcs2    inn    csb      sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcf1    inn    cfb      sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xcs1    inn    csb      sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcs2    inn    csb      sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcf1    inn    cfb      sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 
 * ---- output load -----------------------------------------------------------------
 * 7 x 7 um (about 0.1 pF): with the window's two sampling caps (about 0.3 pF)
-* it band-limits the OTA's output noise; AMP still settles in about 8 time constants
+* it band-limits the OTA's output noise in amplify
 xcl     VOUT   VSS      sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 
 * ---- amplifier ---------------------------------------------------------------------

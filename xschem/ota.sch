@@ -18,12 +18,12 @@ C {devices/ipin.sym} -400 -10 0 0 {name=p8 lab=PD}
 C {devices/iopin.sym} -400 20 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 50 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MTAIL
-W=64
-L=2
+W=72
+L=1
 nf=4
 mult=1
-ad=9.28 as=13.92 pd=65.16 ps=97.74
-nrd=0.0181 nrs=0.0181
+ad=10.44 as=15.66 pd=73.16 ps=109.74
+nrd=0.0161 nrs=0.0161
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} 120 -70 0 1 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDD}
-T {4 VBP units: 8 uA tail} 40 -45 0 0 0.2 0.2 {}
+T {72/1 on VBP: 24 uA (23.6-24.5 uA over corners); L=1 keeps VBP's gate load, and its wake, near the 8 uA tail's} 40 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=MIN1
-W=20
-L=1
-nf=1
+W=80
+L=0.5
+nf=4
 mult=1
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=11.6 as=17.4 pd=81.16 ps=121.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 520 -70 0 1 {name=l5 lab=FN1}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l8 lab=TAIL}
-T {lvt 20/1: gm 57 uS at 4 uA, L=1 for 66 dB; well on TAIL} 440 -45 0 0 0.2 0.2 {}
+T {lvt 80/0.5: gm 190 uS at 12 uA, near weak inversion, above the sinks' noise; well on TAIL} 440 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MIN2
-W=20
-L=1
-nf=1
+W=80
+L=0.5
+nf=4
 mult=1
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=11.6 as=17.4 pd=81.16 ps=121.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l12 lab=TAIL}
 T {matches MIN1} 840 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MSK1
-W=8
-L=2
+W=13
+L=1.5
 nf=4
 mult=1
-ad=1.16 as=1.74 pd=9.16 ps=13.74
-nrd=0.145 nrs=0.145
+ad=1.885 as=2.828 pd=14.16 ps=21.24
+nrd=0.0892 nrs=0.0892
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -76,14 +76,14 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=l13 lab=FN1}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l16 lab=VSS}
-T {4 VBN units: 8 uA fold sink} 1240 -45 0 0 0.2 0.2 {}
+T {13/1.5 on VBN: 16 uA (15.8-16.9 uA); small gate area, since VBN wakes on 2 uA} 1240 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MSK2
-W=8
-L=2
+W=13
+L=1.5
 nf=4
 mult=1
-ad=1.16 as=1.74 pd=9.16 ps=13.74
-nrd=0.145 nrs=0.145
+ad=1.885 as=2.828 pd=14.16 ps=21.24
+nrd=0.0892 nrs=0.0892
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=l17 lab=FN2}
 C {devices/lab_pin.sym} 80 160 0 0 {name=l18 lab=VBN}
 C {devices/lab_pin.sym} 120 190 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 120 160 0 1 {name=l20 lab=VSS}
-T {4 VBN units: 8 uA fold sink} 40 215 0 0 0.2 0.2 {}
+T {matches MSK1} 40 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 160 0 0 {name=MNC1
 W=8
 L=0.5
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 520 130 0 1 {name=l21 lab=X}
 C {devices/lab_pin.sym} 480 160 0 0 {name=l22 lab=VBNC}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l23 lab=FN1}
 C {devices/lab_pin.sym} 520 160 0 1 {name=l24 lab=VSS}
-T {4 VBNC units at 4.6 uA: sink Vds 0.26 V, Vdsat 0.13 V} 440 215 0 0 0.2 0.2 {}
+T {4 VBNC units at 4 uA: sink Vds 0.20 V, Vdsat 0.13 V} 440 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=MNC2
 W=8
 L=0.5
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1320 190 0 1 {name=l29 lab=X}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l30 lab=VBPC}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l31 lab=PX}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l32 lab=VDD}
-T {2 VBPC units at 4.6 uA: unit density, mirror Vsd 0.19 V} 1240 215 0 0 0.2 0.2 {}
+T {2 VBPC units at 4 uA: unit density, mirror Vsd 0.27 V} 1240 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 420 0 0 {name=MPC2
 W=32
 L=0.5
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 520 450 0 1 {name=l37 lab=PX}
 C {devices/lab_pin.sym} 480 420 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 520 390 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 520 420 0 1 {name=l40 lab=VDD}
-T {8/0.5 at 4.6 uA: unit current density, 1/8 of its gate C} 440 475 0 0 0.2 0.2 {}
+T {8/0.5 at 4 uA: unit current density, 1/8 of its gate C} 440 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MPM2
 W=8
 L=0.5
