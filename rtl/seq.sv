@@ -54,7 +54,7 @@ module seq (
     localparam logic [6:0] AZ_OFF          = 7'd64;  // 1.28 us
     localparam logic [6:0] AMP_ON          = 7'd65;  // 1.30 us
     localparam logic [6:0] CMP_ON          = 7'd80;  // 1.60 us
-    localparam logic [6:0] CMP_OFF         = 7'd81;  // 1.62 us
+    localparam logic [6:0] CMP_OFF         = 7'd84;  // 1.68 us, with PD
     localparam logic [6:0] AMP_OFF         = 7'd83;  // 1.66 us
     localparam logic [6:0] LAST_TICK       = 7'd83;  // power-down at 1.68 us
 
@@ -164,6 +164,8 @@ module seq (
                 s2    <= in_window(tick_next, S2_ON, S2_OFF);
                 az    <= in_window(tick_next, AZ_ON, AZ_OFF);
                 amp   <= in_window(tick_next, AMP_ON, AMP_OFF);
+                // CMP stays high until PD, a tick after AMP falls: the window's
+                // sampling switches would pull VOUT if they reclosed inside AMP.
                 cmp   <= mode_next && in_window(tick_next, CMP_ON, CMP_OFF);
             end
         end

@@ -43,7 +43,7 @@ module seq_bench_tb;
     localparam int AMP_ON          = at_us(1.30);
     localparam int AMP_OFF         = at_us(1.66);
     localparam int CMP_ON          = at_us(1.60);
-    localparam int CMP_OFF         = at_us(1.62);
+    localparam int CMP_OFF         = at_us(1.68);
     localparam int READ_TICKS      = at_us(1.68);
 
     // Flush rows hold FD and the photodiode at reset across TX and release

@@ -7,7 +7,8 @@
 // sequencer's outputs do during that row's read:
 //   flush       RST_B low across the TX pulse, no S1/S2/AZ/AMP/CMP
 //   normal      RST_B low, S1, TX, S2, AMP; no CMP
-//   difference  S1, RST_B low, TX, S2, AMP with CMP inside
+//   difference  S1, RST_B low, TX, S2, AMP, CMP rising inside AMP and
+//               falling after it
 // FLAG is 1 during every read, so MOTION after a read is 1 exactly when the
 // sequencer used FLAG.
 //
@@ -224,7 +225,8 @@ module seq_rows_tb;
             if (none(T_CMP) && last_t[T_RST] < first_t[T_S1])
                 return K_NORMAL;
             if (one(T_CMP) && first_t[T_RST] > last_t[T_S1]
-                && first_t[T_CMP] > first_t[T_AMP] && last_t[T_CMP] < last_t[T_AMP])
+                && first_t[T_CMP] > first_t[T_AMP] && first_t[T_CMP] <= last_t[T_AMP]
+                && last_t[T_CMP] > last_t[T_AMP])
                 return K_DIFF;
         end
         return K_BAD;
