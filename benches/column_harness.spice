@@ -86,6 +86,8 @@ amark_out [vmark_d fmark_d] [vmark fmark] seq_out_bridge
 rvmark vmark 0 1meg
 rfmark fmark 0 1meg
 
-* ---- loads on the sequencer's own outputs --------------------------------------------
+* ---- loads on the sequencer's own outputs and on FLAG ---------------------------------
+* FLAG runs to the sequencer's input bridge; its wire is counted like the others.
 cmotion motion 0 20f
 cbusy   busy   0 20f
+cflag   flag   0 20f

@@ -10,6 +10,7 @@ row: full row read in both modes, sequencer co-simulated
 *   R3    difference  base          static: small difference, motion clear
 *   R4    difference  base + step   moving: difference follows, motion set
 *   R5    difference  base          moving back: motion set
+* Every read also checks that VOUT holds within 0.1 mV from CMP until AMP falls.
 .option gmin=1e-16
 .include column_harness.spice
 
@@ -49,6 +50,7 @@ let held = vector(6)
 let fresh = vector(6)
 let out = vector(6)
 let flagv = vector(6)
+let drift = vector(6)
 let nfail = 0
 
 * ---- per-read samples -------------------------------------------------------------------
@@ -72,6 +74,9 @@ while k <= nread
     * just ahead of CMP at 1.60 us: the comparators' kickback follows it
     meas tran vout_k find v(vout) when v(vmark)=$&vh fall=$&k
     meas tran vflag find v(motion) when v(fmark)=$&vh fall=$&k
+    * the output must hold from CMP until AMP falls
+    meas tran vout_fall find v(vout) when v(amp)=$&vh fall=$&k
+    let drift[k] = vout_fall - vout_k
     let held[k] = vheld
     let fresh[k] = vfresh
     let out[k] = vout_k
@@ -131,6 +136,18 @@ else
     end
     if flagv[k] < 1
       echo "row check failed: R$&k motion clear on a $&change V change"
+      let errors = errors + 1
+    end
+    let k = k + 1
+  end
+
+  * VOUT from CMP to the fall of AMP, every read
+  let k = 1
+  while k <= nread
+    let hold_mv = 1000*drift[k]
+    echo "vout_hold_mv_r$&k = $&hold_mv"
+    if abs(drift[k]) > 0.1m
+      echo "row check failed: R$&k VOUT moves $&hold_mv mV between CMP and the fall of AMP"
       let errors = errors + 1
     end
     let k = k + 1
