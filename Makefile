@@ -74,6 +74,8 @@ review: build
 	$(SIM) cds_lin --corner tt --at nprecond=8
 	$(SIM) motion --corner ff_hot --at extra=1 --samples 0
 	$(SIM) flush_first --corner tt
+	$(SIM) frozen_tran --corner tt
+	for c in tt ss_cold ff_hot; do $(SIM) amp_settle --corner $$c; done
 
 # Corner crossings and mismatch, outside CI; doc/review.md records their figures
 crossings: build

@@ -10,7 +10,7 @@ cds_noise: normal-mode CDS noise referred to the column line
 *   hold1    S1, AZ on            H1, through follower 1 and G
 *   hold2    S2, AZ on, S1 off    H2, through follower 2 and G
 *   frozen   S2, AZ on, S1 off    charge on INN when the feedback switch opens:
-*                                 NG V(INN) - G V(OUT1) - (G/2) V(CFB)
+*                                 NG V(INN) - G V(CSB) - (G/2) V(CFB)
 *   amp      AMP on               VOUT, continuous
 *
 * NG and G are measured in the amplify configuration (VCM to VOUT, OUT2 to
@@ -18,6 +18,13 @@ cds_noise: normal-mode CDS noise referred to the column line
 * is not added again. Follower 1's own noise at the end of autozero is in
 * the frozen term and follower 2's in amp. Every term is referred to the
 * column line by the chain gain G x gbuf.
+*
+* The frozen charge is taken on the plates of Cs and Cf (CSB, CFB), not on
+* OUT1: the switch between OUT1 and CSB carries the loop's noise current, and
+* noise that only rides the plates capacitively leaves the charge unchanged.
+* The frozen_tran bench checks this form against a transient over seeded
+* sources. C1 is held in the frozen term's configuration, as at the end of
+* autozero, so its sample is counted once, in hold1.
 *
 * Credits. The band is 1 kHz to 10 GHz. Below 1 kHz each term is common to
 * samples taken within 1.1 us of each other and cancels in the difference

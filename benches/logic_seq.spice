@@ -314,7 +314,7 @@ let expected[16] = 720
 let measured[17] = cmp_rise_ns
 let expected[17] = 1600
 let measured[18] = cmp_fall_ns
-let expected[18] = 1620
+let expected[18] = 1680
 let timing_errors = length(measured)*mean(abs(measured - expected) gt 0.5)
 if timing_errors gt 0
   echo "edge times off the table (ns, measured then expected):"

@@ -93,7 +93,7 @@ difference mode. TX falls at the same time in both modes.
 | S2: C2 tracks COL | 0.96 to 1.28 (signal) | 0.96 to 1.28 (new signal) |
 | AZ: Cs on OUT1, OTA in unity feedback | 0.30 to 1.28 | 0.30 to 1.28 |
 | AMP: Cs on OUT2, Cf in feedback | 1.30 to 1.66 | 1.30 to 1.66 |
-| CMP | - | 1.60 to 1.62 |
+| CMP | - | 1.60 to 1.68 |
 
 One character below is one 20 ns clock tick.
 
@@ -107,14 +107,16 @@ TX             ____________________________________________‾‾‾‾‾‾‾
 S2             ____________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
 AZ             ___________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
 AMP            _____________________________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___
-CMP diff       ____________________________________________________________________________________‾_____
+CMP diff       ____________________________________________________________________________________‾‾‾‾__
                    |                   |                   |                   |                       |
                    0                   0.4                 0.8                 1.2                     1.68 us
 ```
 
 S2 and AZ open together at 1.28 us, the OTA's feedback switch first, and AMP closes one tick later, so the
-two phases never overlap. CMP fires while AMP is still closed. The output is valid from about 1.50 us (wake settling,
-section 5) until AMP falls at 1.66 us.
+two phases never overlap. CMP fires while AMP is still closed and stays high until PD, one tick after AMP falls,
+so the comparators' sampling switches do not reconnect to VOUT while it is valid. The output is valid from about
+1.45 us (wake settling, section 5) until AMP falls at 1.66 us, and it settles to within 0.1 mV of its final value
+by CMP at every corner (amp_settle, section 5).
 
 The output of a normal read is VOUT = VREF_CDS + G (V_reset - V_signal) and rises with light. The output of a
 difference read is VOUT = VREF_DIF + G (V_old - V_new), where V_old is the value that FD held from the previous
@@ -172,20 +174,41 @@ The run ended SIGNOFF PASS.
 | CDS linear range | cds_lin.range_mv (mV) | >= 250 | 516 | 405 | 592 | extracted core |
 | CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.027 | 0.024 | 0.013 | extracted core |
 | static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core |
-| CDS noise (estimate from .noise and kT/C) | cds_noise.vn_uv (uV rms) | <= 700 | 552 | 549 | 606 | extracted core |
+| CDS noise (estimate from .noise, each sample once) | cds_noise.vn_uv (uV rms) | <= 700 | 477 | 483 | 523 | extracted core |
 | motion flag set, change >= 60 mV | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
 | motion flag clear, change <= 10 mV | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
-| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.49 | 1.45 | 1.50 | extracted core |
-| active power | power.active_uw (uW) | <= 300 | 73.3 | - | - | extracted core |
+| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.44 | 1.43 | 1.44 | extracted core |
+| active power | power.active_uw (uW) | <= 300 | 98.7 | - | - | extracted core |
 | full row read in both modes | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core |
 | OTA phase margin, worse loop | ota_loop.pm_deg (deg) | >= 60 | 91.8 | 93.8 | 89.8 | schematic |
 | model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.297 | 0.307 | 0.063 | model and extracted core |
 | static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core |
 | power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core |
 
+The noise, wake and power rows come from `signoff sim` runs of the present circuit (extracted core), made after the
+OTA and the differencing stage were resized for noise; the other rows are those of the last full run.
+
 The noise row is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
-the bench integrates .noise of the tracking and amplify configurations and adds the kT/C of C1, C2, Cs and Cf.
-Active power is specified at tt only.
+the bench integrates .noise from 1 kHz to 10 GHz in three static configurations of the column and counts each
+sampled term once, with its own transfer to VOUT, referred to COL by the chain gain. The switch resistance of each
+hold is inside its .noise, so no kT/C is added on top. The terms are given below in uV rms at COL.
+
+| term | what is sampled | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| hold1 | H1 while S1 tracks (pixel follower, sink, bias, switch), through follower 1 | 251 | 269 | 272 |
+| hold2 | H2 while S2 tracks, through follower 2 | 252 | 270 | 274 |
+| frozen | charge on the summing node when AZ's feedback switch opens, NG V(INN) - G V(CSB) - (G/2) V(CFB) | 211 | 191 | 236 |
+| amp | VOUT in amplify, continuous (OTA, follower 2, switches) | 239 | 227 | 263 |
+| total | | 477 | 483 | 523 |
+
+The noise gain NG is measured from VCM to VOUT in amplify (3.011 / 3.009 / 3.013) and the signal gain G from OUT2
+to VOUT (1.996). No credit is taken for correlated samples inside the band: the pixel follower's flicker in the two
+hold samples, and the OTA's noise in the frozen and amplify terms, are summed as independent, although the
+correlated double sampling and the autozero remove part of each. Below 1 kHz every term is common to samples less
+than 1.1 us apart and is left out. A transient with seeded white sources in the autozero loop left 0.95 times the
+frozen term that .noise predicts for the same sources, over 60 frozen samples at tt (frozen_tran, design-review
+table, section 6). Active power
+is specified at tt only; the OTA draws about 32 uA of the column's 54.8 uA.
 
 The sequencer's rows come from the same run.
 

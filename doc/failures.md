@@ -200,3 +200,64 @@ block run of the photodiode held at three levels and temperatures, couples into 
 0.2 fF. The model now lies within 2.2 mV of diff_static at every level and corner. The lowest level of the
 leakage fit (VDD - 0.6 V) also lay outside the follower's fitted span (VDD - 0.55 V), so the hold record could
 not refer it to COL; the follower is now swept down to VDD - 0.6 V.
+
+## 32. The noise estimate left out the OTA noise frozen at the end of autozero (cds_noise, R4-1)
+The bench summed the tracking noise at OUT1 twice, the amplify noise and the kT/C of C1, C2 and Cs + Cf, and read
+552 / 549 / 606 uV at tt / ss_cold / ff_hot. It counted the hold caps' kT/C twice (once inside the switch's
+.noise), the second follower twice, and for the charge left on the summing node when the feedback switch opens
+only kT/(Cs + Cf). Fix: the bench now counts each sample once with its own transfer to VOUT: the hold samples on
+C1 and C2, the charge frozen on INN (NG V(INN) - G V(CSB) - (G/2) V(CFB) at the end of autozero, with NG and G
+measured) and the continuous noise of amplify. On the circuit of that time it reads 595 / 577 / 662 uV:
+
+| term (uV rms at COL) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hold1 | 252 | 270 | 274 |
+| hold2 | 253 | 270 | 275 |
+| frozen | 352 | 316 | 399 |
+| amp | 320 | 296 | 358 |
+| total | 595 | 577 | 662 |
+
+The design review's count (691 / 690 / 739 uV) took the frozen term as 3.015 V(INN) - 2 V(OUT1) with C1 still
+tracking; that form in the same configurations gives 554 / 559 / 582 uV and totals of 688 / 688 / 737 uV, so the
+bench reproduces it. The two forms differ because the charge sits on the plates: the switch between OUT1 and Cs
+carries the loop's noise current, and noise that moves both plates of a capacitor together leaves its charge
+alone. A transient with seeded sources in series with VCM and VREF_CDS left 45.6 uV at VOUT, against 57.2 uV
+for the plate form and 189.6 uV for the OUT1 form (frozen_tran tt, 60 cycles, design-review table, section 6).
+With C1 tracking in the frozen term, C1's sample would also have been counted there, once more than in hold1.
+
+## 33. AMP did not settle to 0.1 mV by CMP (sc_diff)
+amp_settle (a normal read of a 0.38 V swing with a 3 us AMP) read VOUT 281 / 593 / 215 uV short of its final
+value at CMP at tt / ss_cold / ff_hot, and the row bench's new check saw VOUT move 0.17 mV from CMP to the fall of
+AMP in read R4 at tt. The closed loop's time constant was 38 ns at tt against 34 ns from the OTA's loop gain
+alone, because the switch in series with Cs slows the loop further. Fixed together with entry 34.
+
+## 34. Lowering the frozen autozero noise: three attempts (sc_diff, ota, R4-12)
+Goal: cds_noise at most 560 uV at every corner, with AMP settled to 0.1 mV at CMP. Figures are from the .noise and
+amp_settle decks on the extracted core.
+
+| attempt | change | vn_uv tt / ss_cold / ff_hot | settling at CMP, ss_cold | why it fell short |
+|---|---|---|---|---|
+| 1 | Cs and Cf units 2x, then 3x the area; OTA as before | 2x: 596 at ff_hot; 3x: 563 at ff_hot | not run | 3 uV over at ff_hot with no margin, and the old OTA already missed the settling |
+| 2 | Cs, Cf 3x; input pair lvt 40/0.5 at 6 uA, tail 12 uA, sinks 10 uA | 481 (ss_cold), 522 (ff_hot) | 2.6 mV (1.9 mV without the 0.1 pF load) | closed-loop time constant 50 ns, from the switches in series with Cs and Cf and the window's load |
+| 3 | Cs, Cf 2.5x (10 x 25 um units); Cs and feedback switches doubled; input pair lvt 80/0.5 at 12 uA, tail 192/2 (24 uA), sinks 16/2 (16 uA) | 462 / 468 / 507 | 46 uV | diff_static at 70 C grew from 2.8 / 3.3 / 4.4 to 7.9 / 1.0 / 10.3 mV |
+
+Attempt 3 met the noise and the settling, but the OTA's gates on VBP (tail, 384 um2) and VBN (sinks, 64 um2)
+slowed both bias lines at wake. In a normal read the reset released FD while COL was still falling to its level,
+and the follower's gate capacitance dragged FD down by about 6 mV (row tt, read R2, with the tail already made
+lighter: FD 1.8135 V against 1.8195 V with the first OTA); the difference read that follows resets FD later, when the bias has settled, so the drag became a static
+difference error. Fix: the tail is 72/1 (24 uA, 23.6 to 24.5 uA over the corners, 72 um2) and the sinks 13/1.5
+(16 uA, 15.8 to 16.9 uA, 20 um2 each), both lighter than the first OTA's. Result: 477 / 483 / 523 uV, settling
+within 51 uV at CMP, diff_static 3.1 / 2.9 / 5.0 mV at 70 C, and 98.7 uW of active power at tt (73.3 before).
+A 13/1.5 sink is noisier in flicker than 16/2, which costs 16 uV at ff_hot; an 11/1 sink left a smaller static
+error in the row (-0.5 mV against -1.6 mV at tt) but read 536 uV at ff_hot.
+
+## 35. The window's sampling switches pulled VOUT before AMP fell (sequencer, window, R4-2)
+In difference reads CMP fell at 1.62 us, the comparators' sampling switches reclosed on VOUT and pulled it by 1.1
+to 1.75 mV before AMP fell at 1.66 us, inside the window in which the datasheet gives VOUT as valid. Fix: CMP
+stays high from 1.60 us until PD at 1.68 us, one tick after AMP falls, so the switches stay open while VOUT is
+valid; the comparators still fire inside AMP. The row bench prints VOUT at the fall of AMP against its value at
+CMP for every read and fails a read that moves more than 0.1 mV: the largest move is 0.021 mV (row, all corners).
+
+## 36. FLAG had no load in the read benches (benches, R4-3)
+The harness loaded motion and busy with 20 fF each and FLAG only with the sequencer's input bridge. FLAG now
+carries 20 fF as well.

@@ -150,3 +150,51 @@ The range is found on coarser steps and so reads up to one step lower. The chang
 the run, which made room for the model's bench, its fault and the sequencer's flow without lengthening CI. Each
 transient run still misses the plan's 2-minute aim for a single run under full load, and each motion seed the
 3-minute aim.
+
+## 6. Noise count, amplify settling and the readout repairs (R4-1, R4-2, R4-3, R4-12)
+
+The noise bench was rewritten to count every sampled term once (failures record, entries 32 and 34), the OTA and
+the differencing stage were resized for noise, and CMP now falls a tick after AMP. The runs below were made on the
+extracted core with `signoff sim`, one bench and corner at a time; none is a full `signoff run`.
+
+The frozen term of cds_noise is the charge on the summing node at the end of autozero, NG V(INN) - G V(CSB) -
+(G/2) V(CFB). frozen_tran checks that form with a transient: two seeded white sources of 120 nV/rtHz, in series
+with VCM and with VREF_CDS beside their 1 kOhm bench resistors, run through 60 autozero and amplify cycles of one
+run (signoff runs a deck as one sample, so the cycles are the samples; each autozero lasts over ten of the loop's
+time constants). The spread of VOUT at the end of AMP is compared with the .noise contributions of the same two
+resistors, scaled to the sources' density and referred back to one resistor. With 60 samples the spread is known
+to about 9 %.
+
+| circuit | transient (uV at VOUT) | .noise, plate form | .noise, V(OUT1) form | run |
+|---|---|---|---|---|
+| before the resizing | 45.6 | 57.2 (ratio 0.80) | 189.6 (ratio 0.24) | frozen_tran tt |
+| this release | 48.8 | 51.2 (ratio 0.95) | 172.9 (ratio 0.28) | frozen_tran tt |
+
+The design review's form of the frozen term (3.015 V(INN) - 2 V(OUT1), with C1 still tracking) gives 554 / 559 /
+582 uV at tt / ss_cold / ff_hot in the bench's own configurations, and with its hold2 and amp terms 688 / 688 /
+737 uV, against the review's 691 / 690 / 739 uV. The plate form gives 595 / 577 / 662 uV on the same circuit and
+477 / 483 / 523 uV on this release.
+
+amp_settle reads a 0.38 V swing in normal mode with AMP held for 3 us, and compares VOUT at CMP with its final
+value. Three more runs step FD by +60, 0 and -100 mV; the last drives VOUT under VREF_CDS, and its distance from
+the line through the other two shows whether the OTA is still linear there.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| VOUT at CMP less final, before the resizing (uV) | -281 | -593 | -215 | amp_settle |
+| VOUT at CMP less final (uV) | -8 | -51 | -20 | amp_settle |
+| VOUT at the fall of AMP less final (uV) | 2 | -8 | -10 | amp_settle |
+| VOUT at the low step (V), and its distance from the line (uV) | 0.336, 181 | 0.373, 58 | 0.314, 414 | amp_settle |
+| ota_loop: phase margin, AZ and AMP (deg) | 101.7, 114.7 | 110.0, 116.9 | 97.5, 108.4 | ota_loop |
+| row: failed checks; largest move of VOUT from CMP to the fall of AMP (mV) | 0; 0.017 | 0; 0.018 | 0; 0.020 | row |
+| row: static difference at 27 C (mV) | -1.71 | 1.42 | -3.80 | row |
+| wake.settle_us | 1.44 | 1.43 | 1.44 | wake |
+| diff_static.err_mv (70 C) | 3.05 | 2.94 | 4.98 | diff_static |
+| cds_lin.range_mv, inl_pct | 516.6, 0.013 | 404.5, 0.027 | not run | cds_lin |
+| pd_leak.idd_na (70 C) | 0.33 | 0.18 | 2.08 | pd_leak |
+| power.active_uw | 98.7 | - | - | power |
+
+The OTA stays linear to within 0.5 mV down to 0.31 V at VOUT, below VREF_CDS (0.45 V) at every corner. motion at tt
+read no missed or false flag at the nominal run (margins 64.4 and 56.8 mV at VOUT) and over three mismatch seeds
+(smallest margins 54.6 and 47.8 mV); the 10-seed rows and the other corners were not run. seq_bench, seq_reset and
+seq_restart pass with the new CMP window; seq_flow and model_gain were not run.
