@@ -197,4 +197,6 @@ the line through the other two shows whether the OTA is still linear there.
 The OTA stays linear to within 0.5 mV down to 0.31 V at VOUT, below VREF_CDS (0.45 V) at every corner. motion at tt
 read no missed or false flag at the nominal run (margins 64.4 and 56.8 mV at VOUT) and over three mismatch seeds
 (smallest margins 54.6 and 47.8 mV); the 10-seed rows and the other corners were not run. seq_bench, seq_reset and
-seq_restart pass with the new CMP window; seq_flow and model_gain were not run.
+seq_restart pass with the new CMP window, and logic_seq reads no timing error at tt. model_gain reads 0.214 % at tt
+with the model's recorded noise figure unchanged; it was not run at the other corners, and seq_flow and diff_long
+were not run.
