@@ -64,36 +64,36 @@ VOUT now moves about 2 mV while CMP is high and the decision error is under 0.5 
 motion at tt over 10 seeds gives no missed and no false flag. The window bench now drives VOUT through 69 kOhm
 into 0.5 pF, which stands in for the OTA in closed loop.
 
-## 15. First sampled comparator failed at 0.5 V common mode (strongarm)
+## 12. First sampled comparator failed at 0.5 V common mode (strongarm)
 The channel charge of the new input switches pulled the floating gates down by about half the overdrive, because
 the gate capacitance was about equal to the hold capacitance. Fix: input pair from 12/1 to 16/0.5 (less gate
 capacitance, more current per node), hold caps from 7 to 8 um, tail from 0.42/2 to 2/0.5. At ss_cold the pair
 still needs 0.55 V of common mode (the column's is 0.73-0.87 V).
 
-## 16. Window leaked 190 nA in power-down at ff_hot and 70 C (window)
+## 13. Window leaked 190 nA in power-down at ff_hot and 70 C (window)
 Minimum-length pfet_01v8 leaks about 32 nA per um there, and several were off in the idle comparator logic.
 Fix: pfet_01v8_hvt for every PMOS that is off when idle; the window now draws 1.8 nA (logic_window). The whole
 column still drew 22.8 nA at ff_hot and 70 C (pd_leak), over the 20 nA stretch row: the OTA's power-down
 inverter had a minimum-length pfet_01v8 (0.84/0.15) that is off in power-down. Made pfet_01v8_hvt, the column
 draws 2.0 nA at ff_hot and 70 C (pd_leak ff_hot 70 C).
 
-## 17. Comparator output latch repeated its last decision (strongarm)
+## 14. Comparator output latch repeated its last decision (strongarm)
 A NAND output latch placed straight on the StrongARM's output nodes loaded them unequally, depending on its own
 state, so the comparator repeated its last result (an offset above 13 mV). Fix: equal inverters between the
 StrongARM outputs and a NOR latch.
 
-## 12. Delay cells conduct in power-down at ss and 70 C (sc_diff)
+## 15. Delay cells conduct in power-down at ss and 70 C (sc_diff)
 sky130_fd_sc_hd__dlygate4sd3_1 holds a pfet_01v8_hvt of W 0.42, L 0.5 whose model bin gives Vth of -0.14 V at ss
 and 70 C, so the two delay cells drew 622 nA in power-down (pd_leak). Fix: clkdlybuf4s15_1 cells, whose devices
 are L = 0.15.
 
-## 13. OTA output noise above the loop bandwidth (sc_diff, cds_noise)
+## 16. OTA output noise above the loop bandwidth (sc_diff, cds_noise)
 VOUT carried almost no load, so the OTA's output-node noise was not band-limited: 1.0 mV rms at VOUT from 1 MHz
 to 1 GHz, and cds_noise read 716 uV at tt. Fix: a 0.4 pF MIM on VOUT, cut to 0.1 pF once the window's sampling
 caps (about 0.3 pF) came onto VOUT. The amplify loop's crossover fell from 14.8 to 4.7 MHz (phase margin 94 deg,
 ota_loop tt) and AMP still settles in about eight time constants; cds_noise reads 632 uV at ff_hot.
 
-## 14. Sample times lost precision in long benches (benches)
+## 17. Sample times lost precision in long benches (benches)
 The benches first sampled VOUT at a time taken from another measure plus 318 ns. ngspice substitutes a number
 into a command with six significant digits, so after 10 ms the sample landed up to 100 ns off, and after 100 ms
 S1's and S2's samples fell on the same instant: the 8-frame cds_lin run read zero swing from its eleventh level
@@ -201,7 +201,68 @@ block run of the photodiode held at three levels and temperatures, couples into 
 leakage fit (VDD - 0.6 V) also lay outside the follower's fitted span (VDD - 0.55 V), so the hold record could
 not refer it to COL; the follower is now swept down to VDD - 0.6 V.
 
-## 40. Photodiode site that nothing contacted, and a bench junction of another kind (pixel, R4-6)
+## 32. The noise estimate left out the OTA noise frozen at the end of autozero (cds_noise, R4-1)
+The bench summed the tracking noise at OUT1 twice, the amplify noise and the kT/C of C1, C2 and Cs + Cf, and read
+552 / 549 / 606 uV at tt / ss_cold / ff_hot. It counted the hold caps' kT/C twice (once inside the switch's
+.noise), the second follower twice, and for the charge left on the summing node when the feedback switch opens
+only kT/(Cs + Cf). Fix: the bench now counts each sample once with its own transfer to VOUT: the hold samples on
+C1 and C2, the charge frozen on INN (NG V(INN) - G V(CSB) - (G/2) V(CFB) at the end of autozero, with NG and G
+measured) and the continuous noise of amplify. On the circuit of that time it reads 595 / 577 / 662 uV:
+
+| term (uV rms at COL) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hold1 | 252 | 270 | 274 |
+| hold2 | 253 | 270 | 275 |
+| frozen | 352 | 316 | 399 |
+| amp | 320 | 296 | 358 |
+| total | 595 | 577 | 662 |
+
+The design review's count (691 / 690 / 739 uV) took the frozen term as 3.015 V(INN) - 2 V(OUT1) with C1 still
+tracking; that form in the same configurations gives 554 / 559 / 582 uV and totals of 688 / 688 / 737 uV, so the
+bench reproduces it. The two forms differ because the charge sits on the plates: the switch between OUT1 and Cs
+carries the loop's noise current, and noise that moves both plates of a capacitor together leaves its charge
+alone. A transient with seeded sources in series with VCM and VREF_CDS left 45.6 uV at VOUT, against 57.2 uV
+for the plate form and 189.6 uV for the OUT1 form (frozen_tran tt, 60 cycles, design-review table, section 6).
+With C1 tracking in the frozen term, C1's sample would also have been counted there, once more than in hold1.
+
+## 33. AMP did not settle to 0.1 mV by CMP (sc_diff)
+amp_settle (a normal read of a 0.38 V swing with a 3 us AMP) read VOUT 281 / 593 / 215 uV short of its final
+value at CMP at tt / ss_cold / ff_hot, and the row bench's new check saw VOUT move 0.17 mV from CMP to the fall of
+AMP in read R4 at tt. The closed loop's time constant was 38 ns at tt against 34 ns from the OTA's loop gain
+alone, because the switch in series with Cs slows the loop further. Fixed together with entry 34.
+
+## 34. Lowering the frozen autozero noise: three attempts (sc_diff, ota, R4-12)
+Goal: cds_noise at most 560 uV at every corner, with AMP settled to 0.1 mV at CMP. Figures are from the .noise and
+amp_settle decks on the extracted core.
+
+| attempt | change | vn_uv tt / ss_cold / ff_hot | settling at CMP, ss_cold | why it fell short |
+|---|---|---|---|---|
+| 1 | Cs and Cf units 2x, then 3x the area; OTA as before | 2x: 596 at ff_hot; 3x: 563 at ff_hot | not run | 3 uV over at ff_hot with no margin, and the old OTA already missed the settling |
+| 2 | Cs, Cf 3x; input pair lvt 40/0.5 at 6 uA, tail 12 uA, sinks 10 uA | 481 (ss_cold), 522 (ff_hot) | 2.6 mV (1.9 mV without the 0.1 pF load) | closed-loop time constant 50 ns, from the switches in series with Cs and Cf and the window's load |
+| 3 | Cs, Cf 2.5x (10 x 25 um units); Cs and feedback switches doubled; input pair lvt 80/0.5 at 12 uA, tail 192/2 (24 uA), sinks 16/2 (16 uA) | 462 / 468 / 507 | 46 uV | diff_static at 70 C grew from 2.8 / 3.3 / 4.4 to 7.9 / 1.0 / 10.3 mV |
+
+Attempt 3 met the noise and the settling, but the OTA's gates on VBP (tail, 384 um2) and VBN (sinks, 64 um2)
+slowed both bias lines at wake. In a normal read the reset released FD while COL was still falling to its level,
+and the follower's gate capacitance dragged FD down by about 6 mV (row tt, read R2, with the tail already made
+lighter: FD 1.8135 V against 1.8195 V with the first OTA); the difference read that follows resets FD later, when the bias has settled, so the drag became a static
+difference error. Fix: the tail is 72/1 (24 uA, 23.6 to 24.5 uA over the corners, 72 um2) and the sinks 13/1.5
+(16 uA, 15.8 to 16.9 uA, 20 um2 each), both lighter than the first OTA's. Result: 477 / 483 / 523 uV, settling
+within 51 uV at CMP, diff_static 3.1 / 2.9 / 5.0 mV at 70 C, and 98.7 uW of active power at tt (73.3 before).
+A 13/1.5 sink is noisier in flicker than 16/2, which costs 16 uV at ff_hot; an 11/1 sink left a smaller static
+error in the row (-0.5 mV against -1.6 mV at tt) but read 536 uV at ff_hot.
+
+## 35. The window's sampling switches pulled VOUT before AMP fell (sequencer, window, R4-2)
+In difference reads CMP fell at 1.62 us, the comparators' sampling switches reclosed on VOUT and pulled it by 1.1
+to 1.75 mV before AMP fell at 1.66 us, inside the window in which the datasheet gives VOUT as valid. Fix: CMP
+stays high from 1.60 us until PD at 1.68 us, one tick after AMP falls, so the switches stay open while VOUT is
+valid; the comparators still fire inside AMP. The row bench prints VOUT at the fall of AMP against its value at
+CMP for every read and fails a read that moves more than 0.1 mV: the largest move is 0.021 mV (row, all corners).
+
+## 36. FLAG had no load in the read benches (benches, R4-3)
+The harness loaded motion and busy with 20 fF each and FLAG only with the sequencer's input bridge. FLAG now
+carries 20 fF as well.
+
+## 37. Photodiode site that nothing contacted, and a bench junction of another kind (pixel, R4-6)
 The pixel reserved a 3.00 x 3.00 um deep n-well site with only TX's source on its edge, while every bench added a
 2 x 2 um junction of the kit's photodiode model that no layout held, and the 12.84 um pitch rested on that site
 (nwell.7). A deep n-well cannot be contacted in that space: the kit's ringed photodiode cell is 21.36 um square.
@@ -216,7 +277,7 @@ tt, ss_cold and ff_hot. The dark signal in 1 ms at 70 C (front_dark, extracted p
 55.7 mV to 46.1, 39.5 and 54.5 mV. At 27 C the n+ junction leaks more, 13.7 against 4.9 fA, which is still
 under 0.5 mV in a 1 ms frame.
 
-## 45. Hold nodes of adjacent S/H columns coupled by 8.24 fF (sh, R4-4)
+## 38. Hold nodes of adjacent S/H columns coupled by 8.24 fF (sh, R4-4)
 The H1 and H2 metal4 tracks ran on the cell's two edges, so in a row of cells column k's H2 lay 0.60 um from
 column k+1's H1 over about 99 um. The extracted tile of sixteen columns gave 8.24 fF between them. A metal4
 guard on VSS centred on each edge, shared with the neighbour, with the 0.30 um tracks moved 0.56 um in, left
@@ -226,16 +287,16 @@ metal2, metal3 and metal4 from rail to rail, with a metal1 piece beside the foll
 3.8 aF (tile extraction). Moving the pads in put them 0.25 um from the VSS metal3 sheet, against 0.40 um beside
 wide metal3 (met3.3d), so the sheet now stops 1.40 um from each edge.
 
-## 46. Tap-row implants left a gap at each S/H joint (sh, R4-5)
+## 39. Tap-row implants left a gap at each S/H joint (sh, R4-5)
 The four tap rows stopped 0.30 um short of each edge, so abutted cells left 0.35 um of nsdm or psdm between
 their rows against 0.38 um (nsdm.1, psdm.1): 60 errors in the KLayout deck over sixteen cells placed by KLayout
 as built. Magic's rules found none. Fix: the rows, their local interconnect and their implants run edge to edge
 and merge with the neighbour's, and the n-well overhangs each edge by 0.18 um to enclose the n-tap rows
 (diff/tap.10). Sixteen cells placed by KLayout now give no error.
 
-## 47. The tile hid the implant gaps when Magic wrote it (tile)
+## 40. The tile hid the implant gaps when Magic wrote it (tile)
 The first tile script read the built cells into Magic and wrote the tile with Magic's hierarchical output, which
 paints the merged implants of abutting cells into the top cell. The tile of sixteen old S/H cells therefore
-passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 46. Fix: the tile script
+passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 39. Fix: the tile script
 turns hierarchical output off (`cif *hier write disable`), so the tile GDS holds the cells as built and the
 labels. With the old S/H it now fails nsdm.1 and psdm.1 (30 each), with the new one it passes.
