@@ -76,9 +76,11 @@ xrows col vdd 0 rows_load
 xbias ibias pd vbn vbnc vbp vbpc vdd 0 col_bias
 xsink col vbn vbnc 0 col_sink
 xsh   col s1 s2 out1 out2 vbp pd vdd 0 sh
-* the differencing stage's input stands behind each follower
-xcs1 out1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xcs2 out2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* the differencing stage's Cs (two 10 x 25 um units) behind each follower
+xcs1a out1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcs1b out1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcs2a out2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
+xcs2b out2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 
 .save v(vdd) v(col) v(s1) v(s2) v(pdn) v(xpix.fd)
 

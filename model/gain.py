@@ -43,16 +43,16 @@ FD_KICK = 0.025
 FD_HOLD_PD = 1.1
 
 # ---- figures of other runs, by corner ---------------------------------------------
-# cds_noise (CI run, extracted core): the total estimate in V rms, kT/C of
-# C1, C2, Cs and Cf included. Comparator offsets at VOUT (strongarm_offset,
+# cds_noise (extracted core): the total estimate in V rms, each sampled term
+# counted once, the kT/C of C1, C2, Cs and Cf inside its .noise integrals. Comparator offsets at VOUT (strongarm_offset,
 # 30 seeds, schematic) and the S/H pair offset at its outputs (sh_offset, 30
 # seeds, extracted), as recorded in the design-review table, section 4.
 RECORDED = {
-    "tt":      {"cds_noise_v": 552.4e-6, "cmp_mean_hi_v": -0.40e-3, "cmp_sigma_hi_v": 3.15e-3,
+    "tt":      {"cds_noise_v": 477.4e-6, "cmp_mean_hi_v": -0.40e-3, "cmp_sigma_hi_v": 3.15e-3,
                 "cmp_mean_lo_v": -0.43e-3, "cmp_sigma_lo_v": 2.16e-3, "sh_pair_sigma_v": 2.13e-3},
-    "ss_cold": {"cds_noise_v": 549.0e-6, "cmp_mean_hi_v": -0.51e-3, "cmp_sigma_hi_v": 3.19e-3,
+    "ss_cold": {"cds_noise_v": 482.8e-6, "cmp_mean_hi_v": -0.51e-3, "cmp_sigma_hi_v": 3.19e-3,
                 "cmp_mean_lo_v": -0.30e-3, "cmp_sigma_lo_v": 2.19e-3, "sh_pair_sigma_v": 2.15e-3},
-    "ff_hot":  {"cds_noise_v": 606.0e-6, "cmp_mean_hi_v": -0.45e-3, "cmp_sigma_hi_v": 3.13e-3,
+    "ff_hot":  {"cds_noise_v": 523.2e-6, "cmp_mean_hi_v": -0.45e-3, "cmp_sigma_hi_v": 3.13e-3,
                 "cmp_mean_lo_v": -0.39e-3, "cmp_sigma_lo_v": 2.16e-3, "sh_pair_sigma_v": 2.11e-3},
 }
 

@@ -2,7 +2,7 @@
 * column.spice: one pixel column, pixel to motion flag
 * =============================================================================
 * Controls arrive at logic level; kit buffers give each its real edge.
-* The photodiode is the bench's, on PDN.
+* The photodiode junction is the pixel's; the bench's light current is on PDN.
 
 .include sc_diff.spice
 .include window.spice

@@ -82,7 +82,7 @@ PASS. Every figure below comes from the extracted layouts.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|---|
-| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 5.83 | 2.14 | 6.09 | 12.84 x 12.84 um (164.9 um2) |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 6.16 | 2.73 | 6.11 | 12.84 x 12.84 um (164.9 um2) |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | 12.84 x 169.73 um (2179.3 um2) |
 | signoff/tile.toml | sh_lin.range_mv (mV), column 7 | >= 250 | 544 | 317 | 757 | 205.44 x 182.57 um (37,507 um2) |
 | signoff/tile.toml | crosstalk.held_mv (mV, project row) | <= 0.5 | 0.014 | 0.009 | 0.012 | |
