@@ -45,24 +45,24 @@ limits in `signoff/column.limits.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| cds_range | cds_lin.range_mv (mV) | >= 250 | 516 | 405 | 592 | extracted core | met |
-| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.027 | 0.024 | 0.013 | extracted core | met |
-| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core | met |
-| cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise and kT/C) | <= 700 | 552 | 549 | 606 | extracted core | met |
+| cds_range | cds_lin.range_mv (mV) | >= 250 | 517 | 404 | 592 | extracted core | met |
+| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.018 | 0.018 | 0.016 | extracted core | met |
+| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 3.1 | 2.4 | 5.2 | extracted core | met |
+| cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise, each sampled term once) | <= 700 | 477 | 482 | 522 | extracted core | met |
 | motion_set | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
 | motion_clear | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
-| wake_settle | wake.settle_us (us) | <= 2.0 | 1.49 | 1.45 | 1.50 | extracted core | met |
-| active_power | power.active_uw (uW) | <= 300 | 73.3 | - | - | extracted core | met |
+| wake_settle | wake.settle_us (us) | <= 2.0 | 1.44 | 1.44 | 1.44 | extracted core | met |
+| active_power | power.active_uw (uW) | <= 300 | 98.7 | - | - | extracted core | met |
 | function_tt, function | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core | met |
-| ota_stability | ota_loop.pm_deg (deg, worse loop) | >= 60 | 91.8 | 93.8 | 89.8 | schematic | met |
+| ota_stability | ota_loop.pm_deg (deg, worse loop) | >= 60 | 101.7 | 110.0 | 97.5 | schematic | met |
 | seq_restart (project row) | seq_restart.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
-| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core | met |
-| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core | met |
-| model_gain | model_gain.err_pct (%) | <= 2.0 | 0.297 | 0.307 | 0.063 | model against extracted core | met |
+| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 7.9 | 3.4 | 14.9 | extracted core | met |
+| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.33 | 0.18 | 2.08 | extracted core | met |
+| model_gain | model_gain.err_pct (%) | <= 2.0 | 0.223 | 0.115 | 0.211 | model against extracted core | met |
 | seq_bench | seq_bench.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
 | seq_reset | seq_reset.unknown_outputs | 0 | 0 | - | - | RTL (Icarus) | met |
-| seq_slack_slow | seq_flow.slack_slow_ns (ns, 5 % derate) | >= 0 | 0.891 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
-| seq_slack_fast | seq_flow.slack_fast_ns (ns, 5 % derate) | >= 0 | 0.104 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_slack_slow | seq_flow.slack_slow_ns (ns, 5 % derate) | >= 0 | 0.943 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_slack_fast | seq_flow.slack_fast_ns (ns, 5 % derate) | >= 0 | 0.133 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
 | seq_route | seq_flow.violations | 0 | 0 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
 
 The sequencer's rows have no process corner: the bench and the reset test run once in Icarus, and the flow
@@ -70,7 +70,8 @@ times its own slow and fast Liberty corners (ss 100 C 1.60 V and ff -40 C 1.95 V
 specification's range). The verdict of that run is SIGNOFF PASS, and its four planted faults are caught (the S/H
 followers on regular-Vt devices, a follower's n-well tied to VDD in the S/H layout, the sequencer's flush one
 frame short, and the differencing stage's two NMOS bias pins swapped in the column, which the model's row
-catches).
+catches). The tile's configuration catches a fifth, the S/H's tap rows stopping short of the cell edges, in
+its DRC.
 
 The drawn cells have configurations of their own, of kind analog. Each lists its one cell, checks it with the
 kit's KLayout deck and Magic's full rules, matches it in LVS and judges its row on the extracted netlist at the
@@ -106,7 +107,8 @@ The tile of sixteen columns:
 ![tile layout](layout/tile.png)
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints: only the sixteen-column slice with shared row drivers, which is later work. The datasheet
+prints: the sixteen-column slice with shared row drivers, which is later work, and three open findings of the
+review on the model. The datasheet
 (`doc/datasheet.md`) gives the pins, the timing, the area and the model's predictions. The design-review findings,
 the corner crossings and the mismatch runs are in `doc/review.md`; design failures and their fixes are in
 `doc/failures.md`.

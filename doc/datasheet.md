@@ -185,22 +185,21 @@ The run ended SIGNOFF PASS.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| CDS linear range | cds_lin.range_mv (mV) | >= 250 | 516 | 405 | 592 | extracted core |
-| CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.027 | 0.024 | 0.013 | extracted core |
-| static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 2.8 | 3.3 | 4.4 | extracted core |
-| CDS noise (estimate from .noise, each sample once) | cds_noise.vn_uv (uV rms) | <= 700 | 477 | 483 | 523 | extracted core |
+| CDS linear range | cds_lin.range_mv (mV) | >= 250 | 517 | 404 | 592 | extracted core |
+| CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.018 | 0.018 | 0.016 | extracted core |
+| static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 3.1 | 2.4 | 5.2 | extracted core |
+| CDS noise (estimate from .noise, each sample once) | cds_noise.vn_uv (uV rms) | <= 700 | 477 | 482 | 522 | extracted core |
 | motion flag set, change >= 60 mV | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
 | motion flag clear, change <= 10 mV | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
-| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.44 | 1.43 | 1.44 | extracted core |
+| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.44 | 1.44 | 1.44 | extracted core |
 | active power | power.active_uw (uW) | <= 300 | 98.7 | - | - | extracted core |
 | full row read in both modes | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core |
-| OTA phase margin, worse loop | ota_loop.pm_deg (deg) | >= 60 | 91.8 | 93.8 | 89.8 | schematic |
-| model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.297 | 0.307 | 0.063 | model and extracted core |
-| static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 8.9 | 4.1 | 16.2 | extracted core |
-| power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.32 | 0.18 | 2.08 | extracted core |
+| OTA phase margin, worse loop | ota_loop.pm_deg (deg) | >= 60 | 101.7 | 110.0 | 97.5 | schematic |
+| model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.223 | 0.115 | 0.211 | model and extracted core |
+| static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 7.9 | 3.4 | 14.9 | extracted core |
+| power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.33 | 0.18 | 2.08 | extracted core |
 
-The noise, wake and power rows come from `signoff sim` runs of the present circuit (extracted core), made after the
-OTA and the differencing stage were resized for noise; the other rows are those of the last full run.
+Every row above comes from that one run, on the resized OTA and differencing stage and the drawn photodiode.
 
 The noise row is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
 the bench integrates .noise from 1 kHz to 10 GHz in three static configurations of the column and counts each
@@ -231,8 +230,8 @@ The sequencer's rows come from the same run.
 | self-checking bench against its reference model | seq_bench.failures (checks) | 0 | 0 | RTL (Icarus) |
 | outputs unknown after reset | seq_reset.unknown_outputs | 0 | 0 | RTL (Icarus) |
 | flush, mask and restart rule over 128 rows | seq_restart.failures (checks) | 0 | 0 | RTL (Icarus) |
-| worst slack at the slow corner, 5 % derate | seq_flow.slack_slow_ns (ns) | >= 0 | 0.891 (hold; setup 10.20) | flow |
-| worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.104 (hold; setup 13.98) | flow |
+| worst slack at the slow corner, 5 % derate | seq_flow.slack_slow_ns (ns) | >= 0 | 0.943 (hold) | flow |
+| worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.133 (hold) | flow |
 | routing violations | seq_flow.violations | 0 | 0 | flow |
 
 The drawn blocks have configurations of their own, each with one row on that block alone, its DRC (KLayout deck
@@ -242,7 +241,7 @@ S/H's locked row on column 7 of the tile and a crosstalk row of the project's ow
 
 | configuration | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 5.8 | 2.1 | 5.5 | extracted pixel |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 6.16 | 2.73 | 6.11 | extracted pixel |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | extracted S/H |
 | signoff/tile.toml | sh_lin.range_mv (mV), column 7, every other column on the opposite ramp | >= 250 | 544 | 317 | 757 | extracted tile |
 | signoff/tile.toml | crosstalk.held_mv (mV), column 7's held values for a 0.5 V step of columns 6 and 8 during S2 | <= 0.5 | 0.014 | 0.009 | 0.012 | extracted tile |
@@ -360,9 +359,9 @@ specification (limit 2 %), in the run of section 5.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| model_gain.err_pct (%) | 0.297 | 0.307 | 0.063 | model against the extracted core |
-| FD droop over 1 ms at 70 C from VDD - 0.02 / - 0.3 / - 0.6 V, model (mV) | -2.13 / -0.55 / -0.54 | -1.82 / -0.44 / -0.44 | -2.51 / -0.68 / -0.67 | model |
-| the same, floating FD of the extracted pixel (mV) | -2.14 / -0.55 / -0.55 | -1.83 / -0.45 / -0.44 | -2.52 / -0.69 / -0.68 | extracted pixel |
+| model_gain.err_pct (%) | 0.223 | 0.115 | 0.211 | model against the extracted core |
+| FD droop over 1 ms at 70 C from VDD - 0.02 / - 0.3 / - 0.6 V, model (mV) | -2.11 / -0.53 / -0.52 | -1.80 / -0.42 / -0.42 | -2.49 / -0.66 / -0.65 | model |
+| the same, floating FD of the extracted pixel (mV) | -2.13 / -0.54 / -0.53 | -1.82 / -0.43 / -0.43 | -2.51 / -0.68 / -0.67 | extracted pixel |
 
 The model's static difference error after 1 ms at 70 C is set beside the transistor column's below, at the light
 levels of the diff_static bench (dark, mid and full scale, the model evaluated at the same COL levels, as
@@ -370,15 +369,15 @@ levels of the diff_static bench (dark, mid and full scale, the model evaluated a
 
 | 70 C, dark / mid / full scale (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model | -1.33 / -0.86 / -0.87 | +1.81 / +1.98 / +1.96 | -2.97 / -2.27 / -2.27 |
-| diff_static (extracted core) | -1.96 / -1.46 / -2.81 | +1.28 / +3.28 / +1.89 | -3.55 / -3.05 / -4.42 |
+| model | -2.15 / -1.65 / -1.65 | -0.57 / -0.39 / -0.41 | -4.07 / -3.35 / -3.36 |
+| diff_static (extracted core) | -2.88 / -1.98 / -3.08 | +0.45 / +2.35 / +2.28 | -4.78 / -3.81 / -5.20 |
 
-The model stays within 2.2 mV of the transistors. It takes its read offset from one light level at the corner's
+The model stays within 2.8 mV of the transistors. It takes its read offset from one light level at the corner's
 own temperature, so it misses how switch charge and the reset kick change with the level and with temperature.
 After a 10 ms hold at 70 C the model can be compared at the dark level only, and only where its swing stays
-inside the follower's fitted span: -4.85 mV against diff_long's -4.62 mV at tt, and -1.15 mV against +1.63 mV at
-ss_cold, where the read offset taken at 0 C misses the hot one. At ff_hot even the dark level (525 mV of swing)
-lies outside the span. At the brighter levels the photodiode's dark signal of about 48 mV per ms adds 400 to 500 mV of swing, and the
+inside the follower's fitted span: -5.49 mV against diff_long's -4.55 mV at tt, and -3.39 mV against +1.55 mV at
+ss_cold, where the read offset taken at 0 C misses the hot one. At ff_hot even the dark level (507 mV of swing)
+lies outside the span. At the brighter levels the photodiode's dark signal of about 46 mV per ms adds 400 to 500 mV of swing, and the
 read leaves the follower's fitted span and the linear range, which the model does not cover.
 
 ### 7.3 Predictions over long records
@@ -393,8 +392,8 @@ the two comparators' offsets, referred to COL through the chain's gain.
 |---|---|---|---|
 | CDS fixed-pattern noise (mV rms at COL) | 2.16 | 2.18 | 2.13 |
 | the same, in % of 250 mV | 0.86 | 0.87 | 0.85 |
-| upper threshold at COL, mean and sigma (mV) | +35.5, 2.68 | +32.8, 2.72 | +36.7, 2.66 |
-| lower threshold at COL, mean and sigma (mV) | -34.6, 2.42 | -37.4, 2.45 | -33.3, 2.40 |
+| upper threshold at COL, mean and sigma (mV) | +36.3, 2.69 | +35.1, 2.71 | +37.9, 2.66 |
+| lower threshold at COL, mean and sigma (mV) | -33.8, 2.42 | -35.0, 2.45 | -32.2, 2.41 |
 | columns whose threshold lies outside 10 to 60 mV | 0 of 10^5 | 0 of 10^5 | 0 of 10^5 |
 
 Detection runs 401 true changes from -200 to +200 mV in 1 mV steps, each read 20,000 times (10,000 columns with
@@ -404,28 +403,28 @@ certain (0.999).
 
 | figure (model, 1 ms hold) | tt, 70 C | tt, 27 C | ss_cold, 70 C | ss_cold, 0 C | ff_hot, 70 C |
 |---|---|---|---|---|---|
-| P(flag) = 0.001 at (mV) | -25.6, +28.2 | -26.8, +26.7 | -28.8, +24.8 | -29.3, +24.1 | -23.8, +30.1 |
-| P(flag) = 0.999 at (mV) | -41.5, +45.0 | -43.0, +44.6 | -44.8, +41.8 | -45.5, +42.0 | -39.7, +46.9 |
+| P(flag) = 0.001 at (mV) | -24.9, +29.1 | -26.0, +27.6 | -26.4, +27.2 | -27.1, +26.5 | -22.6, +31.1 |
+| P(flag) = 0.999 at (mV) | -40.6, +46.0 | -41.9, +45.6 | -42.5, +44.4 | -43.4, +44.4 | -38.2, +47.7 |
 | reads flagged at 10 mV or less | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 | 0 of 420,000 |
 | reads missed at 60 mV or more | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 | 0 of 5,640,000 |
 
-Every read of 60 mV or more is flagged and none of 10 mV or less, with at least 13 mV of margin at each end.
+Every read of 60 mV or more is flagged and none of 10 mV or less, with at least 12 mV of margin at each end.
 
 The static difference error against the hold time, worst over the three FD levels of the leakage fit, sets the
 longest frame interval. FD leakage and the photodiode's coupled dark fall both grow with the hold.
 
 | figure (model, 70 C) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| error after 1 ms (mV) | -1.57 | +1.99 | -3.40 |
-| error after 10 ms (mV) | -10.97 | -3.32 | -16.84 |
-| longest frame interval within 20 mV (ms) | 19.8 | 52.7 | 12.4 |
+| error after 1 ms (mV) | -2.36 | -0.65 | -4.46 |
+| error after 10 ms (mV) | -11.66 | -5.64 | -17.75 |
+| longest frame interval within 20 mV (ms) | 19.2 | 44.7 | 11.7 |
 
 The longest interval is a pessimistic bound: it is set by the highest FD level (20 mV below VDD), which a dark
 pixel can't hold for long at 70 C because its own dark signal moves it down. At 27 C the error stays within
-1.4 mV up to 100 ms at tt. The photodiode's dark signal itself, about 48 mV per ms at 70 C for the bench's
-photodiode, takes linear range away from the light in every frame (design-review finding D11): a frame of
-t ms at 70 C uses about 48 t mV of the range before any light. That share belongs to the photodiode that the
-IP is used with, not to the column.
+2.3 mV up to 100 ms at tt. The photodiode's dark signal itself, about 46 mV per ms at 70 C at tt for the drawn
+photodiode (front_dark), takes linear range away from the light in every frame (design-review finding D11): a frame of
+t ms at 70 C uses about 46 t mV of the range before any light. That share grows with the drawn junction's area, which is
+why the photodiode is kept at 2.2 x 2.2 um.
 
 ## 8. Curves
 
@@ -480,5 +479,6 @@ name:
 | column_ota_bias_swapped | the differencing stage's two NMOS bias pins swapped where the column instances it | model_gain: the column's CDS gain falls about 13 % below the model's |
 
 The runs of section 5 ended SIGNOFF PASS for signoff/column.toml, signoff/pixel.toml, signoff/sh.toml and
-signoff/tile.toml. The only item still open is the sixteen-column slice with shared row drivers, which is later
-work.
+signoff/tile.toml. Still open are the sixteen-column slice with shared row drivers, which is later work, and
+three findings of the review on the model (its read offset's level and temperature terms, recorded figures
+typed into model/gain.py, and no bound on the read offset), all listed in signoff/pending.

@@ -2,7 +2,8 @@
 
 The design review of the plan found eleven faults (D1 to D11), a second review found two more in the
 sequencer's rule (R2-1, R2-2), and a review of the first landing found ten (R3-1 to R3-10, of which R3-9 and
-R3-10 belong to the model). The findings and their fixes are kept in the design-review record (section 1,
+R3-10 belong to the model), and a review of the drawn core, the model and the logic found thirteen (R4-1 to
+R4-13, section 7). The findings and their fixes are kept in the design-review record (section 1,
 Result). This table gives, for each, the test or run that shows it, its figure, the run that made it, where the
 figure comes from and its status.
 
@@ -51,7 +52,7 @@ repeats them); the others are rows of `signoff run`.
 | R3-2 | lowest level of the summing node (xcol.xdiff.inn) after power-up, held at VCM over power-down and wake | 225 / 143 / 356 mV at tt / ss_cold / ff_hot (was -342 mV at tt); the plates of Cs and Cf stay above 196 mV | row (CI run, extracted core) | met: the node stays above ground |
 | R3-3 | cds_noise on the extracted core, with its breakdown | 552 / 549 / 606 uV at tt / ss_cold / ff_hot; at ff_hot tracking 314 uV, amplify 357 uV, kT/C of the hold caps 104 uV, of Cs and Cf 143 uV | cds_noise (CI run, extracted core) | met with 13 % margin; the estimate's method is unchanged (below) |
 | R3-4 | one folder for documents | doc/ holds the design-review record, this table and the failures record | reading | met |
-| R3-5 | column pitch | P = 12.84 um: a 3.00 um photodiode site (dnwell.2, photo.2), 4.50 um to the reset PMOS's n-well (nwell.7), 0.84 um of n-well (nwell.1) and 4.50 um to the next pixel's site. Pixel 12.84 x 12.84 um (164.87 um2), S/H 12.84 x 169.73 um (2179.3 um2), one pitch wide; a 2 x 2 pixel array, a 3 x 3 array with bare deep n-well squares at the sites, two abutted S/H cells and the pixel on top of the S/H are clean in Magic's full rules and the KLayout deck | layout/pixel.tcl, layout/sh.tcl; scratch tiling runs of Magic's DRC and KLayout's deck (review) | met |
+| R3-5 | column pitch (superseded by R4-6 in section 7: the site is now a drawn photodiode and the S/H bounds P) | P = 12.84 um: a 3.00 um photodiode site (dnwell.2, photo.2), 4.50 um to the reset PMOS's n-well (nwell.7), 0.84 um of n-well (nwell.1) and 4.50 um to the next pixel's site. Pixel 12.84 x 12.84 um (164.87 um2), S/H 12.84 x 169.73 um (2179.3 um2), one pitch wide; a 2 x 2 pixel array, a 3 x 3 array with bare deep n-well squares at the sites, two abutted S/H cells and the pixel on top of the S/H are clean in Magic's full rules and the KLayout deck | layout/pixel.tcl, layout/sh.tcl; scratch tiling runs of Magic's DRC and KLayout's deck (review) | met |
 | R3-6 | reset kick with the row-line wire estimates gone, ramp capacitance a kit MIM inside row_drv | see D3 above | front_read (review, extracted core) | met at 50 ns |
 | R3-7 | decks on extracted cells | chain_sh and front_hold read device figures and run with `--schematic` (said in each deck and in `make review`); no other deck probes a pixel or S/H device; the model's block decks (benches/model/) read node voltages and source currents only, and model_gain runs them on the extracted pixel and S/H | reading; chain_sh and front_hold without `--schematic` stop with "no such vector" | met |
 | R3-8 | drawn cells' own configurations list only their cell | signoff/pixel.toml and signoff/sh.toml list one cell each and include the bench's helpers as built netlists; both end SIGNOFF PASS | `signoff run signoff/pixel.toml`, `signoff run signoff/sh.toml` (CI run) | met |
@@ -79,13 +80,14 @@ signoff/dev_crossings.toml): ss at 0 C and 1.98 V (ss_cold_hv), ff at 70 C and 1
 | block | bench and figure | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
 | col_bias, col_sink | sink current (uA), compliance (V) | 4.00, 0.21 | 4.00, 0.24 | 4.00, 0.24 | 4.00, 0.21 | 4.00, 0.24 | 4.00, 0.21 |
-| ota | chain_ota: gain at 0.35 V out, mid-range (dB) | 49.6, 68.3 | 48.2, 66.9 | 47.1, 66.7 | 53.7, 69.3 | 48.2, 67.5 | 52.4, 68.7 |
-| ota loops | ota_loop: phase margin, AZ and AMP (deg) | 92.0, 94.7 | 91.3, 93.7 | 92.0, 94.4 | 90.8, 93.0 | 91.1, 93.3 | 91.7, 93.6 |
+| ota | chain_ota: gain at 0.35 V out, mid-range (dB) | 49.1, 67.1 | 43.4, 65.3 | 45.0, 65.6 | 48.5, 66.9 | 43.1, 65.5 | 50.1, 67.2 |
+| ota loops | ota_loop: phase margin, AZ and AMP (deg) | 102.1, 115.6 | 101.4, 112.9 | 106.5, 115.0 | 99.4, 111.6 | 100.9, 112.6 | 105.6, 113.3 |
 | window | logic_window: failed reads, decision error above and below (mV) | 0, -0.38, -0.38 | 0, -0.50, -0.38 | 0, -0.50, -0.38 | 0, -0.38, -0.25 | 0, -0.50, -0.38 | 0, -0.50, -0.38 |
 | strongarm | strongarm_offset, nominal: offset at VTH_HI and VTH_LO (mV at VOUT) | -0.31, -0.46 | 0.51, -0.30 | 0.01, -0.28 | -0.14, -0.45 | 0.00, -0.18 | -0.05, -0.32 |
 | seq | logic_seq: read and timing errors over 12 reads | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| column | row: failed checks; CDS (mV); static difference (mV); moving difference up and down (mV) | 0; 102.8; -0.45; +94.3, -91.6 | 0; 182.4; -0.45; +97.3, -97.7 | 0; 143.3; 3.43; +92.4, -92.0 | 0; 143.2; -1.01; +101.4, -98.6 | 0; 166.3; -1.92; +87.3, -85.9 | 0; 113.4; 0.64; +105.6, -106.1 |
-| column | row: lowest level of the summing node after power-up (mV) | 197 | 313 | 256 | 216 | 331 | 138 |
+| column | row: failed checks; CDS (mV); static difference (mV); moving difference up and down (mV) | 0; 101.8; -1.61; +93.2, -92.5 | 0; 180.3; -0.53; +97.0, -98.0 | 0; 141.1; 2.67; +92.3, -93.0 | 0; 142.1; -1.87; +100.4, -99.5 | 0; 164.1; -2.40; +86.7, -86.5 | 0; 112.2; -0.27; +105.0, -105.8 |
+| column | row: largest move of VOUT from CMP to the fall of AMP over the five reads (mV) | 0.015 | 0.030 | 0.032 | 0.017 | 0.043 | 0.011 |
+| column | row: lowest level of the summing node after power-up (mV) | 199 | 369 | 284 | 237 | 338 | 138 |
 | pixel, row_drv | front_read: V(FD) - VDD 50 ns after reset and settled, largest over four light levels (mV) | 20.0, 23.1 | 10.3, 18.4 | 5.8, 17.8 | 21.8, 23.7 | 16.3, 19.9 | 11.6, 20.6 |
 | sh | chain_sh (schematic): slope spread over the range (%), top margin of the load (mV) | 0.17, 280 | 0.11, 574 | 0.04, 406 | 0.14, 449 | 0.17, 558 | 0.15, 296 |
 
@@ -93,7 +95,13 @@ front_read first stopped at its brightest light level at ff_hot_lv and ff_rc_hig
 because its compressed light was on through the flush (failures record, entry 30); the figures above come from
 the mended bench, which ran every level at every crossing.
 
-At the locked corners chain_ota reads 51.2 / 52.4 / 48.2 dB at 0.35 V out (tt / ss_cold / ff_hot). No block stopped
+At the locked corners chain_ota reads 51.2 / 52.4 / 48.2 dB at 0.35 V out (tt / ss_cold / ff_hot). After the OTA
+and the differencing stage were resized for noise and CMP was moved (section 6), the rows of ota, ota loops,
+seq and column were run again at every crossing on the present circuit (chain_ota, ota_loop, logic_seq and row,
+`signoff sim signoff/dev_crossings.toml BENCH --corner C`, extracted core), and the table gives those figures.
+logic_seq read no read or timing error at any crossing. The other rows (col_bias, window, strongarm, pixel and
+row_drv, sh) are those of the earlier circuit and were not run again; their blocks did not change, except the
+pixel's drawn photodiode (section 7). No block stopped
 working and the row bench read every crossing without a failed check, so no crossing was added as a row.
 
 ## 4. Mismatch
@@ -200,3 +208,30 @@ read no missed or false flag at the nominal run (margins 64.4 and 56.8 mV at VOU
 seq_restart pass with the new CMP window, and logic_seq reads no timing error at tt. model_gain reads 0.214 % at tt
 with the model's recorded noise figure unchanged; it was not run at the other corners, and seq_flow and diff_long
 were not run.
+
+## 7. Findings of the drawn core's review (R4)
+
+The review of the drawn core, the model and the logic found thirteen faults. The table gives, for each, the test
+or run that shows it now. Runs marked "CI run" are rows of one `signoff run` of the configuration named, made on
+this machine on the present circuits; R4-7 to R4-11 and R4-13 are still open and stand in signoff/pending.
+
+| id | test or run | figure | run | status |
+|---|---|---|---|---|
+| R4-1 | cds_noise counts each sampled term once with its own transfer to VOUT and prints the breakdown (section 6, datasheet section 5) | 477 / 482 / 522 uV at tt / ss_cold / ff_hot; no credit taken for correlated samples; the same bench read 595 / 577 / 662 uV on the circuit before the resizing | cds_noise (CI run of signoff/column.toml, extracted core) | met, under the 560 uV goal |
+| R4-1 | the frozen term's form checked with a transient over seeded sources | 0.95 of the plate form's .noise figure, 0.28 of the V(OUT1) form's | frozen_tran tt (review) | recorded |
+| R4-2 | VOUT at the fall of AMP against its value at CMP, every read of the row bench (the bench fails a move over 0.1 mV) | largest move 0.018 / 0.016 / 0.021 mV over the five reads; CMP now stays high until PD, a tick after AMP falls | row (CI run, extracted core) | met |
+| R4-3 | FLAG carries the sequencer's input and 20 fF of wire in the harness, as motion and busy do | 20 fF | reading benches/column_harness.spice | met |
+| R4-4 | held values of column 7 of the extracted tile for a 0.5 V step of both neighbours' column lines during S2 (limit 0.5 mV) | 0.014 / 0.009 / 0.012 mV; hold-node coupling to the neighbour 3.8 aF (was 8.24 fF) | crosstalk (CI run of signoff/tile.toml) | met |
+| R4-5 | DRC of the tile of sixteen columns, KLayout deck and Magic's full rules, and its planted fault (tap rows 0.30 um short of the edges) | 0 errors; the planted fault gives 30 nsdm.1 and 30 psdm.1 errors | signoff/tile.toml (CI run) | met |
+| R4-6 | photodiode drawn in the pixel, DRC and LVS; the bench adds only the light | n+ junction 2.2 x 2.2 um (4.84 um2, 8.8 um) extracted as sky130_fd_pr__diode_pw2nd_05v5 and matched in LVS; dark current 1.41 pA at 70 C (1.47 pA for the former bench junction); P = 12.84 um, bounded by the S/H (12.58 um, m4.1 and m4.2 beside the 9.00 um MIM units); the pixel alone fits 7.93 um (capm.2a) | signoff/pixel.toml and signoff/tile.toml (CI runs); pd_dark and front_dark (review) | met |
+| R4-7 | the model's difference read against diff_static at a 3 ms hold at 70 C | not run | - | open |
+| R4-8 | mismatch sigmas and the noise total read from the runs' own output | the sigmas now come from each corner's parameter file, but model/gain.py still types them in, and the cds_noise total too (updated by hand to this release's figures) | reading | open |
+| R4-9 | a bound on the model's read offset | none yet | - | open |
+| R4-10, R4-11, R4-13 | the sixteen-column slice's wake, CI cost and shared RST_B ramp | not built | - | open with the slice |
+| R4-12 | the frozen term lowered by larger Cs and Cf with a lower excess-noise OTA; VOUT within 0.1 mV of final at CMP; stability | Cs and Cf 2.5 times larger (10 x 25 um units), input pair lvt 80/0.5 at 12 uA, sinks 13/1.5; frozen term 211 / 191 / 236 uV; VOUT -8 / -51 / -20 uV from final at CMP; phase margin 101.7 / 110.0 / 97.5 deg; active power 98.7 uW at tt; three earlier attempts in the failures record, entry 34 | cds_noise, ota_loop, power (CI run); amp_settle (review) | met |
+
+The design review's own form of the frozen term, taken on OUT1 with C1 still tracking, reads 561 / 579 / 590 uV
+on this release (a variant of the bench with that form, run once at each corner and not kept), also under the
+700 uV limit. The bench takes the charge on the
+plates of Cs and Cf, because the switch between OUT1 and Cs carries the loop's noise current, and frozen_tran
+supports that form (section 6).
