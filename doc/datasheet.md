@@ -116,7 +116,8 @@ S2 and AZ open together at 1.28 us, the OTA's feedback switch first, and AMP clo
 two phases never overlap. CMP fires while AMP is still closed and stays high until PD, one tick after AMP falls,
 so the comparators' sampling switches do not reconnect to VOUT while it is valid. The output is valid from about
 1.45 us (wake settling, section 5) until AMP falls at 1.66 us, and it settles to within 0.1 mV of its final value
-by CMP at every corner (amp_settle, section 5).
+by CMP at every corner (amp_settle: 8, 51 and 20 uV short of final at tt, ss_cold and ff_hot, design-review
+table, section 6).
 
 The output of a normal read is VOUT = VREF_CDS + G (V_reset - V_signal) and rises with light. The output of a
 difference read is VOUT = VREF_DIF + G (V_old - V_new), where V_old is the value that FD held from the previous
