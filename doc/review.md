@@ -133,6 +133,12 @@ sh.toml take under half a minute each. The whole of `.ci/run` on a clean clone w
 else running, with the column's spec rows at 24 min 54 s and its faults at 2 min 11 s; its figures were those of
 the run above.
 
+After the noise resizing, the drawn photodiode and the tile were added, `.ci/run` on a clean clone with an empty
+HOME took 13 min 18 s of wall time on this machine (4,850 s of CPU, user and system), with the column's spec rows
+at 580 s and its faults at 101 s, and `signoff run signoff/tile.toml` at 72 s of spec rows, 12 s of DRC and 7 s of
+LVS. Its figures were those of the full local run that the README and the datasheet quote. The per-bench times
+below are those of the earlier run.
+
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | cds_lin (12 levels, 37 reads) | 440 s | 478 s | 459 s |
