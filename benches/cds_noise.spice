@@ -97,21 +97,21 @@ cflag flag 0 20f
 * in an operating point, and the amplifier's loop is open at DC through Cf.
 * The corners of 0.1-1 TOhm lie below 10 Hz.
 vfd_set fd_set 0 {vdd}
-rfd_set fd_set xcol.xpix.fd 1e12 noisy=0
-rfb_set vout xcol.xdiff.inn 1e11 noisy=0
+rfd_set fd_set xcol.xunit.xpix.fd 1e12 noisy=0
+rfb_set vout xcol.xunit.xdiff.inn 1e11 noisy=0
 * held C1 and C2 at COL's level
-rh1_set col xcol.xsh.h1 1e12 noisy=0
-rh2_set col xcol.xsh.h2 1e12 noisy=0
+rh1_set col xcol.xunit.xsh.h1 1e12 noisy=0
+rh2_set col xcol.xunit.xsh.h2 1e12 noisy=0
 
 * ---- test sources, AC off until used; VCM is the noise input ---------------------------------------------------
 iinj  0 col        dc 0 ac 0
-iout2 0 xcol.out2  dc 0 ac 0
+iout2 0 xcol.xunit.out2  dc 0 ac 0
 
 * ---- charge frozen on INN, as seen at VOUT --------------------------------------------
 * frozen = ng V(INN) - g V(CSB) - (g/2) V(CFB); the gains are set once measured
-efz_inn  fz_inn  0      xcol.xdiff.inn 0 1
-efz_csb  fz_csb  fz_inn xcol.xdiff.csb  0 -2
-efz_cfb  frozen  fz_csb  xcol.xdiff.cfb 0 -1
+efz_inn  fz_inn  0      xcol.xunit.xdiff.inn 0 1
+efz_csb  fz_csb  fz_inn xcol.xunit.xdiff.csb  0 -2
+efz_cfb  frozen  fz_csb  xcol.xunit.xdiff.cfb 0 -1
 
 .control
 set num_threads=1
@@ -129,9 +129,9 @@ let vsup_ = v(vdd)
 set temp_c = "$&temp_"
 set vsup = "$&vsup_"
 let vout_a = v(vout)
-let inn_a = v(xcol.xdiff.inn)
-let out2_a = v(xcol.out2)
-let h2_a = v(xcol.xsh.h2)
+let inn_a = v(xcol.xunit.xdiff.inn)
+let out2_a = v(xcol.xunit.out2)
+let h2_a = v(xcol.xunit.xsh.h2)
 echo "amplify: vout_v = $&vout_a inn_v = $&inn_a out2_v = $&out2_a h2_v = $&h2_a"
 if vout_a < 0.35 | vout_a > 1.25 | out2_a > $vsup - 0.1 | h2_a < 0.25
   echo "cds_noise: amplify operating point out of range"
@@ -147,7 +147,7 @@ set ng = "$&ng_"
 alter @vvcm[acmag] = 0
 alter @iout2[acmag] = 1
 ac dec 1 10k 10k
-let g_ = -real(v(vout)/v(xcol.out2))
+let g_ = -real(v(vout)/v(xcol.xunit.out2))
 set g = "$&g_"
 alter @iout2[acmag] = 0
 alter @vvcm[acmag] = 1
@@ -164,9 +164,9 @@ alter @vs2[dc] = $vsup
 alter @vaz[dc] = $vsup
 op
 let col_z = v(col)
-let out1_z = v(xcol.out1)
-let out2_z = v(xcol.out2)
-let inn_z = v(xcol.xdiff.inn)
+let out1_z = v(xcol.xunit.out1)
+let out2_z = v(xcol.xunit.out2)
+let inn_z = v(xcol.xunit.xdiff.inn)
 echo "autozero: col_v = $&col_z out1_v = $&out1_z out2_v = $&out2_z inn_v = $&inn_z"
 if col_z < 0.25 | out1_z > $vsup - 0.1 | out2_z > $vsup - 0.1
   echo "cds_noise: autozero operating point out of range"
@@ -177,12 +177,12 @@ end
 alter @vvcm[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 1 1k 1k
-let gbuf2_ = real(v(xcol.out2)/v(col))
+let gbuf2_ = real(v(xcol.xunit.out2)/v(col))
 set gbuf2 = "$&gbuf2_"
 alter @iinj[acmag] = 0
 alter @vvcm[acmag] = 1
 
-noise v(xcol.xsh.h2) vvcm dec 20 1k 10G
+noise v(xcol.xunit.xsh.h2) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_h2 = "$&on_"
 
@@ -195,10 +195,10 @@ let on_ = onoise_total
 set on_frozen = "$&on_"
 
 * parts of the frozen term, each alone
-noise v(xcol.xdiff.inn) vvcm dec 20 1k 10G
+noise v(xcol.xunit.xdiff.inn) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_inn = "$&on_"
-noise v(xcol.out1) vvcm dec 20 1k 10G
+noise v(xcol.xunit.out1) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_out1 = "$&on_"
 
@@ -208,9 +208,9 @@ set on_out1 = "$&on_"
 alter @vs2[dc] = 0
 alter @vs1[dc] = $vsup
 op
-let fd_t = v(xcol.xpix.fd)
+let fd_t = v(xcol.xunit.xpix.fd)
 let col_t = v(col)
-let out1_t = v(xcol.out1)
+let out1_t = v(xcol.xunit.out1)
 echo "track: fd_v = $&fd_t col_v = $&col_t out1_v = $&out1_t"
 if fd_t < $vsup - 0.1 | col_t < 0.25 | out1_t > $vsup - 0.1
   echo "cds_noise: tracking operating point out of range"
@@ -221,12 +221,12 @@ end
 alter @vvcm[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 1 1k 1k
-let gbuf1_ = real(v(xcol.out1)/v(col))
+let gbuf1_ = real(v(xcol.xunit.out1)/v(col))
 set gbuf1 = "$&gbuf1_"
 alter @iinj[acmag] = 0
 alter @vvcm[acmag] = 1
 
-noise v(xcol.xsh.h1) vvcm dec 20 1k 10G
+noise v(xcol.xunit.xsh.h1) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_h1 = "$&on_"
 

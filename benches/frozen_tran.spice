@@ -92,12 +92,12 @@ cflag flag 0 20f
 
 * ---- DC paths for the floating nodes, noiseless ------------------------------------------
 vfd_set fd_set 0 {vdd}
-rfd_set fd_set xcol.xpix.fd 1e12 noisy=0
-rh1_set col xcol.xsh.h1 1e12 noisy=0
-rh2_set col xcol.xsh.h2 1e12 noisy=0
-rfb_set vout xcol.xdiff.inn 1e11 noisy=0
+rfd_set fd_set xcol.xunit.xpix.fd 1e12 noisy=0
+rh1_set col xcol.xunit.xsh.h1 1e12 noisy=0
+rh2_set col xcol.xunit.xsh.h2 1e12 noisy=0
+rfb_set vout xcol.xunit.xdiff.inn 1e11 noisy=0
 * AC test source at OUT2, off until used
-iout2 0 xcol.out2 dc 0 ac 0
+iout2 0 xcol.xunit.out2 dc 0 ac 0
 
 * ---- bench values for the control section -----------------------------------------
 bdens    dens_n    0 v={dens}
@@ -107,12 +107,12 @@ btcycle  tcycle_n  0 v={tcycle}
 bncycle  ncycle_n  0 v={ncycle}
 
 * ---- charge frozen on INN, as seen at VOUT, and the form with OUT1 ----------------------
-efz_inn  fz_inn  0       xcol.xdiff.inn 0 1
-efz_csb  fz_csb  fz_inn  xcol.xdiff.csb 0 -2
-efz_cfb  frozen  fz_csb  xcol.xdiff.cfb 0 -1
-efo_inn  fo_inn  0       xcol.xdiff.inn 0 1
-efo_out1 fo_out1 fo_inn  xcol.out1      0 -2
-efo_cfb  frozen1 fo_out1 xcol.xdiff.cfb 0 -1
+efz_inn  fz_inn  0       xcol.xunit.xdiff.inn 0 1
+efz_csb  fz_csb  fz_inn  xcol.xunit.xdiff.csb 0 -2
+efz_cfb  frozen  fz_csb  xcol.xunit.xdiff.cfb 0 -1
+efo_inn  fo_inn  0       xcol.xunit.xdiff.inn 0 1
+efo_out1 fo_out1 fo_inn  xcol.xunit.out1      0 -2
+efo_cfb  frozen1 fo_out1 xcol.xunit.xdiff.cfb 0 -1
 
 .control
 set num_threads=1
@@ -140,7 +140,7 @@ set ng = "$&ng_"
 alter @vvcm[acmag] = 0
 alter @iout2[acmag] = 1
 ac dec 1 10k 10k
-let g_ = -real(v(vout)/v(xcol.out2))
+let g_ = -real(v(vout)/v(xcol.xunit.out2))
 set g = "$&g_"
 alter @iout2[acmag] = 0
 alter @vvcm[acmag] = 1

@@ -32,7 +32,7 @@ ilight pdn 0 pwl(0 0 {tpower} {ilight} {t0+3*tframe+1.5u} {ilight} {t0+3*tframe+
 + {t0+4*tframe+1.5u} {ilight+istep} {t0+4*tframe+1.6u} {ilight})
 
 .save v(vdd) v(col) v(vout) v(s1) v(s2) v(amp) v(motion) v(vmark) v(fmark)
-+ v(xcol.xdiff.inn) v(xcol.xdiff.csb) v(xcol.xdiff.cfb)
++ v(xcol.xunit.xdiff.inn) v(xcol.xunit.xdiff.csb) v(xcol.xunit.xdiff.cfb)
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
 .tran 2n {tstop} 0 5u
 
@@ -175,9 +175,9 @@ end
 * ---- summing node and the plates on it, lowest level after power-up -----------------------
 let vtop = 0.999*v(vdd)[length(v(vdd))-1]
 meas tran tup when v(vdd)=$&vtop rise=1
-meas tran inn_min min v(xcol.xdiff.inn) from=$&tup
-meas tran csb_min min v(xcol.xdiff.csb) from=$&tup
-meas tran cfb_min min v(xcol.xdiff.cfb) from=$&tup
+meas tran inn_min min v(xcol.xunit.xdiff.inn) from=$&tup
+meas tran csb_min min v(xcol.xunit.xdiff.csb) from=$&tup
+meas tran cfb_min min v(xcol.xunit.xdiff.cfb) from=$&tup
 let inn_min_mv = 1000*inn_min
 let csb_min_mv = 1000*csb_min
 let cfb_min_mv = 1000*cfb_min

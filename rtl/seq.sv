@@ -43,9 +43,9 @@ module seq (
     localparam logic [6:0] RESET_OFF       = 7'd8;   // 0.16 us
     localparam logic [6:0] S1_ON           = 7'd10;  // 0.20 us
     localparam logic [6:0] AZ_ON           = 7'd15;  // 0.30 us
-    localparam logic [6:0] S1_OFF          = 7'd30;  // 0.60 us
-    localparam logic [6:0] DIFF_RESET_ON   = 7'd31;  // 0.62 us
-    localparam logic [6:0] DIFF_RESET_OFF  = 7'd36;  // 0.72 us
+    localparam logic [6:0] S1_OFF          = 7'd28;  // 0.56 us
+    localparam logic [6:0] DIFF_RESET_ON   = 7'd29;  // 0.58 us
+    localparam logic [6:0] DIFF_RESET_OFF  = 7'd34;  // 0.68 us
     localparam logic [6:0] TX_ON           = 7'd40;  // 0.80 us
     localparam logic [6:0] TX_OFF          = 7'd48;  // 0.96 us
     localparam logic [6:0] S2_ON           = 7'd48;  // 0.96 us

@@ -30,10 +30,10 @@ module seq_bench_tb;
     // -------------------------------------------------------------------------
     localparam int RESET_ON        = at_us(0.04);
     localparam int RESET_OFF       = at_us(0.16);
-    localparam int DIFF_RESET_ON   = at_us(0.62);
-    localparam int DIFF_RESET_OFF  = at_us(0.72);
+    localparam int DIFF_RESET_ON   = at_us(0.58);
+    localparam int DIFF_RESET_OFF  = at_us(0.68);
     localparam int S1_ON           = at_us(0.20);
-    localparam int S1_OFF          = at_us(0.60);
+    localparam int S1_OFF          = at_us(0.56);
     localparam int TX_ON           = at_us(0.80);
     localparam int TX_OFF          = at_us(0.96);
     localparam int S2_ON           = at_us(0.96);
