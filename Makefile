@@ -11,11 +11,27 @@ GDS      := $(LAYOUTS:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout pictures read test pytest review crossings mismatch clean
+.PHONY: all build venv netlists layout pictures read test pytest review crossings mismatch clean
 
 all: read
 
-build: netlists cosim layout
+build: netlists cosim layout venv
+
+# Python
+# The pinned packages go into a virtual environment under build/, since a
+# distribution's own Python refuses pip outside one. Every recipe, and every
+# script that signoff starts from one, finds python3 there first.
+VENV      := build/venv
+BASE_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(BASE_PATH)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@rm -rf $(VENV)
+	PATH="$(BASE_PATH)" python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -62,7 +78,7 @@ test: build
 	@echo "== signoff/pending"; cat signoff/pending
 	python3 -m pytest -q tests
 
-pytest:
+pytest: venv
 	python3 -m pytest -q tests
 
 # Design-review runs, outside CI; doc/review.md records their figures
