@@ -72,15 +72,25 @@ rrestart restart_src restart  1k
 rframe   frame_src   frame    1k
 
 * ---- sampling markers (bench only) ------------------------------------------------
-* ngspice echoes a time with six digits, so a measure at a time taken from
-* another measure lands up to 100 ns off after 10 ms. The benches sample on
-* these markers' falling edges instead: vmark falls 318 ns after S2 (read time
-* 1.598 us, just ahead of CMP), fmark 600 ns after S2 (the motion result).
-amark_v s2_d vmark_d mark_vout
-amark_f s2_d fmark_d mark_flag
-.model mark_vout d_buffer rise_delay=318n fall_delay=318n input_load=1f
-.model mark_flag d_buffer rise_delay=600n fall_delay=600n input_load=1f
-amark_out [vmark_d fmark_d] [vmark fmark] seq_out_bridge
+* Taken from the sequencer's own edges, so that a bench follows the read's
+* timing at any clock. vmark falls where VOUT is read: at CMP in difference
+* reads (the comparators' decision) and at the fall of AMP in normal reads. It
+* is AMP and not CMP, and so has one fall per read and none in a flush row.
+* fmark falls at the PD that ends a read with AMP, after the motion result has
+* been registered. Both leave the digital edge within 10 ps, ahead of the
+* 1 ns bridges and the kit buffers that carry the same edge to the column.
+amark_v [amp_d ~cmp_d] vmark_d mark_and
+amark_f amp_d pd_d one_d zero_d zero_d fmark_d fmark_nd mark_latch
+amark_one  one_d  mark_high
+amark_zero zero_d mark_low
+.model mark_and   d_and rise_delay=1p fall_delay=1p input_load=1f
+.model mark_latch d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p
++                 rise_delay=1p fall_delay=1p ic=0
+.model mark_high  d_pullup load=1f
+.model mark_low   d_pulldown load=1f
+amark_out [vmark_d fmark_d] [vmark fmark] mark_bridge
+.model mark_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++                  input_load=1f t_rise=10p t_fall=10p
 rvmark vmark 0 1meg
 rfmark fmark 0 1meg
 

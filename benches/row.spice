@@ -71,10 +71,11 @@ while k <= nread
     let flagv[k] = -1
     meas tran vheld find v(col) when v(s1)=$&vh fall=$&k
     meas tran vfresh find v(col) when v(s2)=$&vh fall=$&k
-    * just ahead of CMP at 1.60 us: the comparators' kickback follows it
+    * at CMP in difference reads, at the fall of AMP in normal reads
     meas tran vout_k find v(vout) when v(vmark)=$&vh fall=$&k
     meas tran vflag find v(motion) when v(fmark)=$&vh fall=$&k
-    * the output must hold from CMP until AMP falls
+    * the output must hold from CMP until AMP falls; in a normal read both
+    * samples are at the fall of AMP
     meas tran vout_fall find v(vout) when v(amp)=$&vh fall=$&k
     let drift[k] = vout_fall - vout_k
     let held[k] = vheld

@@ -12,9 +12,9 @@ wake: CDS output settling from power-down release
 *   R1    normal  -
 *   R2    normal  settle_us: last time after PD release at which the CDS
 *                 output of xcol is more than 1 mV from the awake value
-* The awake value is VOUT of xcola at the sampling instant (s2 fall + 318 ns,
-* read time 1.60 us). The window ends at the fall of AMP (1.66 us); normal
-* reads clock no comparator, so no kickback falls inside it.
+* The awake value is VOUT of xcola at the read's sampling marker, the fall of
+* AMP (1.66 us). The window ends there; normal reads clock no comparator, so
+* no kickback falls inside it.
 .option gmin=1e-16
 .include column_harness.spice
 
@@ -56,7 +56,7 @@ ilight_a pdn_a 0 pwl(0 0 {tpower} {ilight})
 * flag load: the sequencer input it would drive
 cflag_a flag_a 0 20f
 
-.save v(vdd) v(pd) v(s2) v(amp) v(col) v(col_a) v(vout) v(vout_a)
+.save v(vdd) v(pd) v(s2) v(amp) v(col) v(col_a) v(vout) v(vout_a) v(vmark)
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
 .tran 2n {tstop} 0 5u
 
@@ -90,12 +90,13 @@ else
   * ---- awake value and the power-cycled column at the sampling instant ----------------
   let vfin_a = -1
   let vfin = -1
-  let tout = ts2 + 318n
+  let tout = -1
+  meas tran tout when v(vmark)=$&vh fall=2
   meas tran vfin_a find v(vout_a) at=$&tout
   meas tran vfin find v(vout) at=$&tout
   let vcol_s_a = -1
   meas tran vcol_s_a find v(col_a) at=$&ts2
-  if vfin_a < 0 | vfin < 0 | vcol_s_a < 0
+  if tout < 0 | vfin_a < 0 | vfin < 0 | vcol_s_a < 0
     echo "wake: a sample was not found; no figure"
   else
     let dfin_uv = 1e6*(vfin - vfin_a)
