@@ -71,7 +71,7 @@ vpdn pdn_src 0 {vdd}
 rpdn pdn_src pdn 1k
 cflag flag 0 20f
 vfd fd_src 0 pwl(0 {fd0} {tstep} {fd0} {tstep + 20n} {fd0 - dfd})
-rfd fd_src xcol.xunit.xpix.fd 10k
+rfd fd_src xcol.xunit.xfront.xpix.fd 10k
 
 * ---- bench values for the control section ----------------------------------------------
 btcmp  tcmp_n  0 v={tcmp}

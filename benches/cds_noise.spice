@@ -97,11 +97,11 @@ cflag flag 0 20f
 * in an operating point, and the amplifier's loop is open at DC through Cf.
 * The corners of 0.1-1 TOhm lie below 10 Hz.
 vfd_set fd_set 0 {vdd}
-rfd_set fd_set xcol.xunit.xpix.fd 1e12 noisy=0
+rfd_set fd_set xcol.xunit.xfront.xpix.fd 1e12 noisy=0
 rfb_set vout xcol.xunit.xdiff.inn 1e11 noisy=0
 * held C1 and C2 at COL's level
-rh1_set col xcol.xunit.xsh.h1 1e12 noisy=0
-rh2_set col xcol.xunit.xsh.h2 1e12 noisy=0
+rh1_set col xcol.xunit.xfront.xsh.h1 1e12 noisy=0
+rh2_set col xcol.xunit.xfront.xsh.h2 1e12 noisy=0
 
 * ---- test sources, AC off until used; VCM is the noise input ---------------------------------------------------
 iinj  0 col        dc 0 ac 0
@@ -131,7 +131,7 @@ set vsup = "$&vsup_"
 let vout_a = v(vout)
 let inn_a = v(xcol.xunit.xdiff.inn)
 let out2_a = v(xcol.xunit.out2)
-let h2_a = v(xcol.xunit.xsh.h2)
+let h2_a = v(xcol.xunit.xfront.xsh.h2)
 echo "amplify: vout_v = $&vout_a inn_v = $&inn_a out2_v = $&out2_a h2_v = $&h2_a"
 if vout_a < 0.35 | vout_a > 1.25 | out2_a > $vsup - 0.1 | h2_a < 0.25
   echo "cds_noise: amplify operating point out of range"
@@ -182,7 +182,7 @@ set gbuf2 = "$&gbuf2_"
 alter @iinj[acmag] = 0
 alter @vvcm[acmag] = 1
 
-noise v(xcol.xunit.xsh.h2) vvcm dec 20 1k 10G
+noise v(xcol.xunit.xfront.xsh.h2) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_h2 = "$&on_"
 
@@ -208,7 +208,7 @@ set on_out1 = "$&on_"
 alter @vs2[dc] = 0
 alter @vs1[dc] = $vsup
 op
-let fd_t = v(xcol.xunit.xpix.fd)
+let fd_t = v(xcol.xunit.xfront.xpix.fd)
 let col_t = v(col)
 let out1_t = v(xcol.xunit.out1)
 echo "track: fd_v = $&fd_t col_v = $&col_t out1_v = $&out1_t"
@@ -226,7 +226,7 @@ set gbuf1 = "$&gbuf1_"
 alter @iinj[acmag] = 0
 alter @vvcm[acmag] = 1
 
-noise v(xcol.xunit.xsh.h1) vvcm dec 20 1k 10G
+noise v(xcol.xunit.xfront.xsh.h1) vvcm dec 20 1k 10G
 let on_ = onoise_total
 set on_h1 = "$&on_"
 

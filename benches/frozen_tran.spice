@@ -92,9 +92,9 @@ cflag flag 0 20f
 
 * ---- DC paths for the floating nodes, noiseless ------------------------------------------
 vfd_set fd_set 0 {vdd}
-rfd_set fd_set xcol.xunit.xpix.fd 1e12 noisy=0
-rh1_set col xcol.xunit.xsh.h1 1e12 noisy=0
-rh2_set col xcol.xunit.xsh.h2 1e12 noisy=0
+rfd_set fd_set xcol.xunit.xfront.xpix.fd 1e12 noisy=0
+rh1_set col xcol.xunit.xfront.xsh.h1 1e12 noisy=0
+rh2_set col xcol.xunit.xfront.xsh.h2 1e12 noisy=0
 rfb_set vout xcol.xunit.xdiff.inn 1e11 noisy=0
 * AC test source at OUT2, off until used
 iout2 0 xcol.xunit.out2 dc 0 ac 0

@@ -9,20 +9,21 @@
 .include sc_diff.spice
 .include window.spice
 
-.subckt column_unit VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
-+ VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL
+* ---- front end: controls, bias, pixel, column line, S/H ----------------------
+.subckt column_front VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE COL
++ OUT1 OUT2 VBN VBNC VBP VBPC PD_B AZ_B AMP_B CMP_B MODE_B
 
 * control buffers
-xbuf_pd   PD   VSS VSS VDD VDD pd_buf   sky130_fd_sc_hd__buf_2
-xbuf_s1   S1   VSS VSS VDD VDD s1_buf   sky130_fd_sc_hd__buf_2
-xbuf_s2   S2   VSS VSS VDD VDD s2_buf   sky130_fd_sc_hd__buf_2
-xbuf_az   AZ   VSS VSS VDD VDD az_buf   sky130_fd_sc_hd__buf_2
-xbuf_amp  AMP  VSS VSS VDD VDD amp_buf  sky130_fd_sc_hd__buf_2
-xbuf_cmp  CMP  VSS VSS VDD VDD cmp_buf  sky130_fd_sc_hd__buf_2
-xbuf_mode MODE VSS VSS VDD VDD mode_buf sky130_fd_sc_hd__buf_2
+xbuf_pd   PD   VSS VSS VDD VDD PD_B   sky130_fd_sc_hd__buf_2
+xbuf_s1   S1   VSS VSS VDD VDD s1_b   sky130_fd_sc_hd__buf_2
+xbuf_s2   S2   VSS VSS VDD VDD s2_b   sky130_fd_sc_hd__buf_2
+xbuf_az   AZ   VSS VSS VDD VDD AZ_B   sky130_fd_sc_hd__buf_2
+xbuf_amp  AMP  VSS VSS VDD VDD AMP_B  sky130_fd_sc_hd__buf_2
+xbuf_cmp  CMP  VSS VSS VDD VDD CMP_B  sky130_fd_sc_hd__buf_2
+xbuf_mode MODE VSS VSS VDD VDD MODE_B sky130_fd_sc_hd__buf_2
 
 * bias
-xbias IBIAS pd_buf VBN VBNC VBP VBPC VDD VSS col_bias
+xbias IBIAS PD_B VBN VBNC VBP VBPC VDD VSS col_bias
 
 * pixel of the active row
 xpix  VDD VSS PDN TX RST_B SEL COL pixel
@@ -32,15 +33,24 @@ xrows COL VDD VSS rows_load
 xsink COL VBN VBNC VSS col_sink
 
 * dual sample-and-hold
-xsh   COL s1_buf s2_buf OUT1 OUT2 VBP pd_buf VDD VSS sh
+xsh   COL s1_b s2_b OUT1 OUT2 VBP PD_B VDD VSS sh
+.ends column_front
+
+* ---- one column under the array ------------------------------------------------
+.subckt column_unit VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
++ VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL
+
+xfront VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE COL
++ OUT1 OUT2 VBN VBNC VBP VBPC pd_b az_b amp_b cmp_b mode_b column_front
 
 * differencing stage
-xdiff OUT1 OUT2 az_buf amp_buf mode_buf VCM VREF_CDS VREF_DIF VOUT pd_buf VBN VBNC VBP VBPC VDD VSS sc_diff
+xdiff OUT1 OUT2 az_b amp_b mode_b VCM VREF_CDS VREF_DIF VOUT pd_b VBN VBNC VBP VBPC VDD VSS sc_diff
 
 * window comparator
-xwin  VOUT VTH_HI VTH_LO cmp_buf FLAG pd_buf VDD VSS window
+xwin  VOUT VTH_HI VTH_LO cmp_b FLAG pd_b VDD VSS window
 .ends column_unit
 
+* ---- the single column: one unit with its own row driver -------------------------
 .subckt column VDD VSS IBIAS PDN PD SEL_I TX_I RST_I S1 S2 AZ AMP CMP MODE
 + VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL
 
