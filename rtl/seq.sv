@@ -7,33 +7,35 @@
 // exactly on a clock edge.
 //
 // Flush and mask rule. After rst_n or a restart pulse every read is a flush
-// row (RST_B low across TX, no sampling, FLAG ignored) until the frame input
+// row (RST_B low across TX, no sampling, FLAGs ignored) until the frame input
 // has been seen twice, so the first frame that begins after the restart is
 // flushed from row 0 to its last row. The next two frames read normally with
-// motion held at 0, because their difference reads compare against an FD that
-// has not yet received two equal transfers. FLAG is used from the third
-// frame on. A restart inside a frame starts the rule again.
+// every moved bit held at 0, because their difference reads compare against an
+// FD that has not yet received two equal transfers. The FLAGs are used from the
+// third frame on. A restart inside a frame starts the rule again. The rule is
+// the same for all sixteen columns, since they share the rows.
 
 module seq (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic mode,
-    input  logic flag,
-    input  logic restart,
-    input  logic frame,
-    output logic pd,
-    output logic sel,
-    output logic rst_b,
-    output logic tx,
-    output logic s1,
-    output logic s2,
-    output logic az,
-    output logic amp,
-    output logic cmp,
-    output logic mode_q,
-    output logic motion,
-    output logic busy
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        mode,
+    input  logic [15:0] flag,
+    input  logic        restart,
+    input  logic        frame,
+    output logic        pd,
+    output logic        sel,
+    output logic        rst_b,
+    output logic        tx,
+    output logic        s1,
+    output logic        s2,
+    output logic        az,
+    output logic        amp,
+    output logic        cmp,
+    output logic        mode_q,
+    output logic [15:0] moved,
+    output logic        wake,
+    output logic        busy
 );
 
     // -------------------------------------------------------------------------
@@ -62,16 +64,17 @@ module seq (
     localparam logic [2:0] FIRST_READ_FRAME   = 3'd2;
     localparam logic [2:0] FIRST_SAMPLE_FRAME = 3'd4;
 
-    logic [6:0] tick;
-    logic [6:0] tick_next;
-    logic       busy_next;
-    logic       accept;
-    logic [2:0] frames;
-    logic [2:0] frames_next;
-    logic       flush_q;
-    logic       sample_q;
-    logic       mode_next;
-    logic       flush_next;
+    logic [6:0]  tick;
+    logic [6:0]  tick_next;
+    logic        busy_next;
+    logic        accept;
+    logic [2:0]  frames;
+    logic [2:0]  frames_next;
+    logic        flush_q;
+    logic        sample_q;
+    logic        mode_next;
+    logic        flush_next;
+    logic [15:0] moved_next;
 
     function automatic logic in_window(input logic [6:0] t, input logic [6:0] on,
                                        input logic [6:0] off);
@@ -172,17 +175,28 @@ module seq (
     end
 
     // -------------------------------------------------------------------------
-    // Motion result, taken when AMP opens
+    // Motion result of each column, taken when AMP opens
     // -------------------------------------------------------------------------
-    // FLAG is asynchronous but was latched by the comparators at CMP, three
-    // ticks earlier, so it is stable here.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            motion <= 1'b0;
-        else if (restart)
-            motion <= 1'b0;
+    // The FLAGs are asynchronous but were latched by the comparators at CMP,
+    // three ticks earlier, so they are stable here. Wake is registered from the
+    // same next value rather than decoded from moved, so it cannot glitch when
+    // one column clears as another sets.
+    always_comb begin
+        moved_next = moved;
+        if (restart)
+            moved_next = '0;
         else if (busy && tick == AMP_OFF - 7'd1 && !flush_q)
-            motion <= sample_q && flag;
+            moved_next = sample_q ? flag : '0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            moved <= '0;
+            wake  <= 1'b0;
+        end else begin
+            moved <= moved_next;
+            wake  <= |moved_next;
+        end
     end
 
 endmodule

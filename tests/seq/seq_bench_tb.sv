@@ -72,14 +72,17 @@ module seq_bench_tb;
     logic rst_n;
     logic start   = 1'b0;
     logic mode    = 1'b0;
-    logic flag    = 1'b0;
+    logic [15:0] flag = '0;
     logic restart = 1'b0;
     logic frame   = 1'b0;
 
-    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy;
-    logic [11:0] outs;
+    `include "seq_outputs.svh"
 
-    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy};
+    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, wake, busy;
+    logic [15:0]        moved;
+    logic [OUTPUTS-1:0] outs;
+
+    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, moved, wake, busy};
 
     seq dut (.*);
 
@@ -104,8 +107,6 @@ module seq_bench_tb;
         endcase
     endfunction
 
-    `include "seq_outputs.svh"
-
     function automatic void fail(input string what);
         failures++;
         if (failures <= PRINT_MAX)
@@ -129,19 +130,20 @@ module seq_bench_tb;
     bit m_mode    = 1'b0;
     bit m_sampled = 1'b0;       // this read's FLAG counts
     bit m_cut     = 1'b0;       // a restart came during this read
-    bit m_motion  = 1'b0;
+    bit [15:0] m_moved = '0;
     int m_frames  = 0;          // frame marks since the restart, unbounded
     int m_row     = -1;
-    bit m_flag    = 1'b0;       // FLAG that the bench's comparator gives this read
+    bit [15:0] m_flag  = '0;    // FLAGs that the bench's comparators give this read
     int m_end     = -10;        // clock count of the last read's end
 
     // Bench controller's request, taken with an accepted start
     int request_row  = -1;
-    bit request_flag = 1'b0;
+    bit [15:0] request_flag = '0;
 
     // Coverage
     int clocks           = 0;
-    int sampled_flag     [2];
+    int sampled_flag     [16][2];   // sampled difference reads by column and FLAG
+    int sampled_columns  [4];       // the same by FLAGs set: none, one, several, all
     int masked_diff_flag = 0;
     int flush_flag       = 0;
     int normal_flag      = 0;
@@ -169,17 +171,25 @@ module seq_bench_tb;
                 (kind == DIFF) && (t >= CMP_ON) && (t < CMP_OFF)};
     endfunction
 
-    function automatic logic [11:0] expected();
+    function automatic logic [OUTPUTS-1:0] expected();
         logic [8:0] pins;
         pins = m_busy ? controls(m_tick, m_kind) : 9'b1_0_1_000000;
-        return {pins, m_mode, m_motion, m_busy};
+        return {pins, m_mode, m_moved, |m_moved, m_busy};
+    endfunction
+
+    function automatic void count_sampled();
+        int set;
+        set = $countones(flag);
+        for (int column = 0; column < 16; column++)
+            sampled_flag[column][flag[column]]++;
+        sampled_columns[(set == 0) ? 0 : (set == 1) ? 1 : (set == 16) ? 3 : 2]++;
     endfunction
 
     function automatic void model_reset();
         m_busy   = 1'b0;
         m_tick   = 0;
         m_mode   = 1'b0;
-        m_motion = 1'b0;
+        m_moved  = '0;
         m_frames = 0;
         m_row    = -1;
     endfunction
@@ -191,7 +201,7 @@ module seq_bench_tb;
         // A restart starts the rule again and voids the read in progress
         if (restart) begin
             m_frames = 0;
-            m_motion = 1'b0;
+            m_moved  = '0;
             if (m_busy)
                 m_cut = 1'b1;
         end
@@ -207,8 +217,8 @@ module seq_bench_tb;
             // Result taken as AMP opens
             if (m_tick == AMP_OFF) begin
                 if (m_kind == DIFF && m_sampled && !m_cut)
-                    sampled_flag[flag === 1'b1]++;
-                if (flag === 1'b1) begin
+                    count_sampled();
+                if (|flag) begin
                     if (m_kind == FLUSH)
                         flush_flag++;
                     else if (m_kind == NORMAL && m_frames >= FIRST_SAMPLE_FRAME)
@@ -219,7 +229,7 @@ module seq_bench_tb;
                         masked_diff_flag++;
                 end
                 if (!restart)
-                    m_motion = (m_kind == DIFF) && m_sampled && !m_cut && flag;
+                    m_moved = (m_kind == DIFF && m_sampled && !m_cut) ? flag : '0;
             end
 
             if (m_tick == READ_TICKS) begin
@@ -257,16 +267,16 @@ module seq_bench_tb;
     // Output comparison
     // -------------------------------------------------------------------------
     function automatic void compare();
-        logic [11:0] want;
-        string       read;
+        logic [OUTPUTS-1:0] want;
+        string              read;
         want   = expected();
-        checks += 12;
+        checks += OUTPUTS;
         if (outs === want)
             return;
         read = "idle";
         if (m_busy)
             read = $sformatf("%s read of row %0d, tick %0d", kind_name(m_kind), m_row, m_tick);
-        for (int i = 11; i >= 0; i--)
+        for (int i = OUTPUTS - 1; i >= 0; i--)
             if (outs[i] !== want[i])
                 fail($sformatf("%s is %b, model %b (%s)", output_name(i), outs[i], want[i], read));
     endfunction
@@ -282,11 +292,11 @@ module seq_bench_tb;
     // -------------------------------------------------------------------------
     // Comparator FLAG
     // -------------------------------------------------------------------------
-    // FLAG shows the opposite of this read's result until CMP has clocked the
-    // window comparator, so a result taken before CMP is caught.
+    // Each FLAG shows the opposite of this read's result until CMP has clocked
+    // the window comparators, so a result taken before CMP is caught.
     always @(negedge clk) begin
         if (m_busy && m_tick == 0)
-            flag = !m_flag;
+            flag = ~m_flag;
         if (m_busy && m_tick == CMP_ON)
             flag = m_flag;
     end
@@ -359,6 +369,17 @@ module seq_bench_tb;
         endcase
     endfunction
 
+    // No column, one, a random set, all but one, or all
+    function automatic logic [15:0] random_flags();
+        case (next_random() % 5)
+            0:       return '0;
+            1:       return 16'h1 << (next_random() % 16);
+            2:       return next_random() % (1 << 16);
+            3:       return ~(16'h1 << (next_random() % 16));
+            default: return '1;
+        endcase
+    endfunction
+
     function automatic int slot_ticks(input int row);
         return ((row + 1) * FRAME_TICKS) / ROWS - (row * FRAME_TICKS) / ROWS;
     endfunction
@@ -408,7 +429,7 @@ module seq_bench_tb;
     // One row slot, entered and left on a falling edge
     task automatic row_slot(input int row, input bit read_mode, input bit mark, input int ticks);
         request_row  = row;
-        request_flag = (option_flag >= 0) ? option_flag[0] : next_random() % 2;
+        request_flag = (option_flag >= 0) ? {16{option_flag[0]}} : random_flags();
         start        = 1'b1;
         mode         = read_mode;
         frame        = mark;
@@ -585,20 +606,32 @@ module seq_bench_tb;
 
         // Coverage
         scenario = "coverage";
-        check(sampled_flag[1] > 0, "no sampled difference read with FLAG 1");
-        check(sampled_flag[0] > 0, "no sampled difference read with FLAG 0");
-        check(masked_diff_flag > 0, "no masked difference read with FLAG 1");
-        check(flush_flag > 0, "no flush read with FLAG 1");
-        check(normal_flag > 0, "no normal read with FLAG 1 among sampled frames");
-        check(cut_flag > 0, "no sampled read with FLAG 1 cut by a restart");
+        for (int column = 0; column < 16; column++) begin
+            check(sampled_flag[column][1] > 0,
+                  $sformatf("no sampled difference read with FLAG %0d at 1", column));
+            check(sampled_flag[column][0] > 0,
+                  $sformatf("no sampled difference read with FLAG %0d at 0", column));
+        end
+        check(sampled_columns[0] > 0, "no sampled difference read with every FLAG at 0");
+        check(sampled_columns[1] > 0, "no sampled difference read with one FLAG at 1");
+        check(sampled_columns[2] > 0, "no sampled difference read with several FLAGs at 1");
+        check(sampled_columns[3] > 0, "no sampled difference read with every FLAG at 1");
+        check(masked_diff_flag > 0, "no masked difference read with a FLAG at 1");
+        check(flush_flag > 0, "no flush read with a FLAG at 1");
+        check(normal_flag > 0, "no normal read with a FLAG at 1 among sampled frames");
+        check(cut_flag > 0, "no sampled read with a FLAG at 1 cut by a restart");
         check(ignored_starts > 0, "no start while busy");
         check(last_tick_starts > 0, "no start on the last busy tick");
         check(back_to_back > 0, "no back-to-back read");
         check(hold_checks >= 10 * ROWS, "too few reads with a timed hold");
 
         $display("reads %0d, clock edges %0d, output checks and others %0d", reads, clocks, checks);
-        $display("sampled difference reads: %0d with FLAG 1, %0d with FLAG 0", sampled_flag[1], sampled_flag[0]);
-        $display("FLAG 1 ignored: %0d masked difference, %0d flush, %0d normal, %0d cut by a restart",
+        $display("sampled difference reads: %0d with no FLAG, %0d with one, %0d with several, %0d with all",
+                 sampled_columns[0], sampled_columns[1], sampled_columns[2], sampled_columns[3]);
+        for (int column = 0; column < 16; column++)
+            $display("  column %2d: %0d with FLAG 1, %0d with FLAG 0",
+                     column, sampled_flag[column][1], sampled_flag[column][0]);
+        $display("a FLAG at 1 ignored: %0d masked difference, %0d flush, %0d normal, %0d cut by a restart",
                  masked_diff_flag, flush_flag, normal_flag, cut_flag);
         $display("starts while busy: %0d, %0d of them on the last busy tick; back-to-back reads: %0d",
                  ignored_starts, last_tick_starts, back_to_back);

@@ -2,20 +2,23 @@
 // seq_outputs.svh: names of the sequencer's output bits
 // =============================================================================
 
-// Bit order of {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy}
+// Bit order of {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, moved, wake, busy}
+    localparam int OUTPUTS = 28;
+
     function automatic string output_name(input int bit_index);
         case (bit_index)
-            11:      return "PD";
-            10:      return "SEL";
-            9:       return "RST_B";
-            8:       return "TX";
-            7:       return "S1";
-            6:       return "S2";
-            5:       return "AZ";
-            4:       return "AMP";
-            3:       return "CMP";
-            2:       return "MODE";
-            1:       return "MOTION";
-            default: return "BUSY";
+            27:      return "PD";
+            26:      return "SEL";
+            25:      return "RST_B";
+            24:      return "TX";
+            23:      return "S1";
+            22:      return "S2";
+            21:      return "AZ";
+            20:      return "AMP";
+            19:      return "CMP";
+            18:      return "MODE";
+            1:       return "WAKE";
+            0:       return "BUSY";
+            default: return $sformatf("MOVED%0d", bit_index - 2);
         endcase
     endfunction

@@ -9,13 +9,17 @@ module seq_reset_tb;
     localparam int READ_TICKS = 84;
 
     // Every input starts unknown, as at power-up
-    logic clk, rst_n, start, mode, flag, restart, frame;
-    logic clk_run = 1'b0;
+    logic        clk, rst_n, start, mode, restart, frame;
+    logic [15:0] flag;
+    logic        clk_run = 1'b0;
 
-    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy;
-    logic [11:0] outs;
+    `include "seq_outputs.svh"
 
-    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy};
+    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, wake, busy;
+    logic [15:0]        moved;
+    logic [OUTPUTS-1:0] outs;
+
+    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, moved, wake, busy};
 
     seq dut (.*);
 
@@ -30,15 +34,13 @@ module seq_reset_tb;
     // Unknown output bits
     // -------------------------------------------------------------------------
     bit    armed   = 1'b0;
-    bit    unknown [12];
+    bit    unknown [OUTPUTS];
     int    samples = 0;
     string phase   = "power-up";
 
-    `include "seq_outputs.svh"
-
     function automatic void sample_outputs();
         samples++;
-        for (int i = 11; i >= 0; i--) begin
+        for (int i = OUTPUTS - 1; i >= 0; i--) begin
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1 && !unknown[i]) begin
                 unknown[i] = 1'b1;
                 $display("UNKNOWN %t [%s] %s is %b", $realtime, phase, output_name(i), outs[i]);

@@ -9,19 +9,20 @@
 //   normal      RST_B low, S1, TX, S2, AMP; no CMP
 //   difference  S1, RST_B low, TX, S2, AMP, CMP rising inside AMP and
 //               falling after it
-// FLAG is 1 during every read, so MOTION after a read is 1 exactly when the
-// sequencer used FLAG.
+// Every read raises all sixteen FLAGs but one (column row mod 16), so MOVED
+// after a read equals that pattern exactly when the sequencer used the FLAGs.
 //
 // Checks after each read:
-//   (a) MOTION only on a difference read of a row flushed since the restart
+//   (a) MOVED only on a difference read of a row flushed since the restart
 //       whose last two transfers came in the two frames just before
-//   (b) a row's first read after a restart is a flush; no MOTION anywhere
+//   (b) a row's first read after a restart is a flush; no MOVED anywhere
 //       until all 128 rows are flushed
-//   (c) MOTION on every difference read that (a) allows
+//   (c) MOVED on every difference read that (a) allows
 //   (d) no output X or Z from reset on
 //   (e) flush exactly while fewer than two frames began since the restart
 //   (f) the read has a legal shape and the requested mode
 //   (g) outputs quiet between reads
+//   (h) MOVED is the read's FLAGs or 0, and WAKE is its OR
 // Each scenario also checks its totals of unmasked and flush reads.
 //
 // Prints one line per failed check, then `failures = N` and `checks = M`.
@@ -69,18 +70,19 @@ module seq_rows_tb;
     logic rst_n   = 1'b1;
     logic start   = 1'b0;
     logic mode    = 1'b1;
-    logic flag    = 1'b0;
+    logic [15:0] flag = '0;
     logic restart = 1'b0;
     logic frame   = 1'b0;
 
-    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy;
+    logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, wake, busy;
+    logic [15:0] moved;
 
     seq dut (
         .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .flag(flag),
         .restart(restart), .frame(frame),
         .pd(pd), .sel(sel), .rst_b(rst_b), .tx(tx), .s1(s1), .s2(s2),
-        .az(az), .amp(amp), .cmp(cmp), .mode_q(mode_q), .motion(motion),
-        .busy(busy)
+        .az(az), .amp(amp), .cmp(cmp), .mode_q(mode_q), .moved(moved),
+        .wake(wake), .busy(busy)
     );
 
     // 50 MHz; a stopped clock parks high, as the ngspice clock gate does
@@ -117,6 +119,7 @@ module seq_rows_tb;
     // Request of the current read
     int req_row, req_frame, req_epoch;
     bit req_mode, req_flush;
+    bit [15:0] req_flags;
 
     // -------------------------------------------------------------------------
     // Row model, rebuilt from the outputs
@@ -162,9 +165,9 @@ module seq_rows_tb;
     int            first_t [NSIG];
     int            last_t  [NSIG];
     bit [NSIG-1:0] prev_v;
-    logic [11:0]   outs;
+    logic [27:0]   outs;
 
-    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, motion, busy};
+    assign outs = {pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, moved, wake, busy};
 
     function automatic void trace_clear();
         for (int i = 0; i < NSIG; i++) begin
@@ -251,8 +254,13 @@ module seq_rows_tb;
         f  = req_frame;
         trace_edges('0);
         k  = classify();
-        m  = (motion === 1'b1);
+        m  = (moved === req_flags);
         at = $sformatf("row %0d frame %0d", r, f);
+
+        // (h)
+        check(m || moved === '0,
+              $sformatf("%s: MOVED is %h with FLAGs %h", at, moved, req_flags));
+        check(wake === |moved, $sformatf("%s: WAKE is %b with MOVED %h", at, wake, moved));
 
         // (d) (g)
         check(!x_seen, {at, ": output X or Z"});
@@ -279,7 +287,7 @@ module seq_rows_tb;
 
         if (req_epoch != epoch) begin
             // (a) read began before a restart
-            check(!m, {at, ": MOTION on a read cut by a restart"});
+            check(!m, {at, ": MOVED on a read cut by a restart"});
             return;
         end
 
@@ -291,9 +299,9 @@ module seq_rows_tb;
             check(k == K_FLUSH, {at, ": first read after the restart is not a flush"});
         // (a)
         if (m) begin
-            check(allowed, $sformatf("%s: MOTION on a %s read (flushed %0d, transfers in frames %0d, %0d)",
+            check(allowed, $sformatf("%s: MOVED on a %s read (flushed %0d, transfers in frames %0d, %0d)",
                                      at, kind_name(k), row_flushed[r], row_prev[r], row_last[r]));
-            check(all_flushed(), {at, ": MOTION before every row was flushed"});
+            check(all_flushed(), {at, ": MOVED before every row was flushed"});
         end
         // (c)
         if (allowed)
@@ -361,10 +369,11 @@ module seq_rows_tb;
         req_epoch = epoch;
         req_mode  = m;
         req_flush = frames_seen < 2;
+        req_flags = ~(16'h1 << (row % 16));
         start = 1'b1;
         mode  = m;
         frame = (row == 0);
-        flag  = 1'b1;
+        flag  = req_flags;
         @(negedge clk);
         start   = 1'b0;
         frame   = 1'b0;
@@ -379,7 +388,7 @@ module seq_rows_tb;
         end else begin
             repeat (FLAG_HOLD - 1) @(negedge clk);
         end
-        flag = 1'b0;
+        flag = '0;
         repeat (SLOT - FLAG_HOLD) @(negedge clk);
     endtask
 
