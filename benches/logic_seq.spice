@@ -1,24 +1,33 @@
-logic_seq: co-simulated sequencer, row timing and flush rule
+logic_seq: co-simulated sequencer, row timing, flush rule and column order
 * =============================================================================
 * logic_seq.spice: sequencer bench through d_cosim and kit buffers
 * =============================================================================
 *
-* Twelve row reads: reset rule (R0-R4), a 1 ms parked hold, reads R5-R6, a
-* restart between rows, and the rule again (R7-R11).
+* Sixteen row reads: reset rule (R0-R4), a 1 ms parked hold, reads R5-R6, a
+* restart between rows, the rule again (R7-R11), and four sampled reads
+* (R12-R15) whose FLAG patterns give every column a code of its own, so a
+* column out of place in the d_cosim vectors is caught. FLAGs and moved are
+* given in hexadecimal, flag15 .. flag0.
 *
-*   read  frame mode flag  expected
-*   R0    0     1    1     flush (partial frame)
-*   R1    1     1    1     flush
-*   R2    1     0    1     normal, masked
-*   R3    1     1    1     difference, masked, motion 0
-*   R4    1     1    1     difference, motion 1
-*   R5    0     1    0     difference, motion 0
-*   R6    0     0    1     normal, motion 0
-*   R7    0     1    1     flush after restart, motion 0
-*   R8    1     1    1     flush
-*   R9    1     1    1     difference, masked
-*   R10   1     1    1     difference, masked
-*   R11   1     1    1     difference, motion 1
+*   read  frame mode flags  expected
+*   R0    0     1    ffff   flush (partial frame)
+*   R1    1     1    ffff   flush
+*   R2    1     0    ffff   normal, masked
+*   R3    1     1    ffff   difference, masked, moved 0000
+*   R4    1     1    ffff   difference, moved ffff
+*   R5    0     1    0000   difference, moved 0000
+*   R6    0     0    ffff   normal, moved 0000
+*   R7    0     1    ffff   flush after restart, moved 0000
+*   R8    1     1    ffff   flush
+*   R9    1     1    ffff   difference, masked
+*   R10   1     1    ffff   difference, masked
+*   R11   1     1    ffff   difference, moved ffff
+*   R12   1     1    5555   difference, moved 5555
+*   R13   1     1    3333   difference, moved 3333
+*   R14   1     1    0f0f   difference, moved 0f0f
+*   R15   1     1    00ff   difference, moved 00ff
+*
+* wake is 1 exactly when moved is not 0000.
 
 .option gmin=1e-16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -33,8 +42,55 @@ vclk_en clk_en_src 0 pwl(0 0 10n 0 12n {vdd} 10500n {vdd} 10502n 0
 + 1010000n 0 1010002n {vdd})
 vrst_n rst_n_src 0 pwl(0 0 100n 0 102n {vdd})
 vrestart restart_src 0 pwl(0 0 1014300n 0 1014302n {vdd} 1014340n {vdd} 1014342n 0)
-vflag flag_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0
-+ 1012400n 0 1012402n {vdd})
+* Every FLAG follows one waveform up to R11, then the patterns of R12-R15
+vflag0  flag0_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n {vdd}
++ 1028400n {vdd} 1028402n {vdd} 1030400n {vdd} 1030402n {vdd})
+vflag1  flag1_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n {vdd}
++ 1028400n {vdd} 1028402n {vdd} 1030400n {vdd} 1030402n {vdd})
+vflag2  flag2_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n 0
++ 1028400n 0 1028402n {vdd} 1030400n {vdd} 1030402n {vdd})
+vflag3  flag3_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n 0
++ 1028400n 0 1028402n {vdd} 1030400n {vdd} 1030402n {vdd})
+vflag4  flag4_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n {vdd}
++ 1028400n {vdd} 1028402n 0 1030400n 0 1030402n {vdd})
+vflag5  flag5_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n {vdd}
++ 1028400n {vdd} 1028402n 0 1030400n 0 1030402n {vdd})
+vflag6  flag6_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n 0
++ 1028400n 0 1028402n 0 1030400n 0 1030402n {vdd})
+vflag7  flag7_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n 0
++ 1028400n 0 1028402n 0 1030400n 0 1030402n {vdd})
+vflag8  flag8_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n {vdd}
++ 1028400n {vdd} 1028402n {vdd} 1030400n {vdd} 1030402n 0)
+vflag9  flag9_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n {vdd}
++ 1028400n {vdd} 1028402n {vdd} 1030400n {vdd} 1030402n 0)
+vflag10 flag10_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n 0
++ 1028400n 0 1028402n {vdd} 1030400n {vdd} 1030402n 0)
+vflag11 flag11_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n 0
++ 1028400n 0 1028402n {vdd} 1030400n {vdd} 1030402n 0)
+vflag12 flag12_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n {vdd}
++ 1028400n {vdd} 1028402n 0 1030400n 0 1030402n 0)
+vflag13 flag13_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n {vdd}
++ 1028400n {vdd} 1028402n 0 1030400n 0 1030402n 0)
+vflag14 flag14_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n {vdd} 1026400n {vdd} 1026402n 0
++ 1028400n 0 1028402n 0 1030400n 0 1030402n 0)
+vflag15 flag15_src 0 pwl(0 0 300n 0 302n {vdd} 1009900n {vdd} 1009902n 0 1012400n 0 1012402n {vdd}
++ 1024400n {vdd} 1024402n 0 1026400n 0 1026402n 0
++ 1028400n 0 1028402n 0 1030400n 0 1030402n 0)
 vmode_req mode_req_src 0 pwl(0 0 300n 0 302n {vdd} 4400n {vdd} 4402n 0
 + 4560n 0 4562n {vdd} 1012400n {vdd} 1012402n 0 1012560n 0 1012562n {vdd})
 vframe frame_src 0 pwl(0 0 2400n 0 2402n {vdd} 2560n {vdd}
@@ -45,7 +101,11 @@ vframe frame_src 0 pwl(0 0 2400n 0 2402n {vdd} 2560n {vdd}
 + 1016562n 0 1018400n 0 1018402n {vdd} 1018560n {vdd}
 + 1018562n 0 1020400n 0 1020402n {vdd} 1020560n {vdd}
 + 1020562n 0 1022400n 0 1022402n {vdd} 1022560n {vdd}
-+ 1022562n 0)
++ 1022562n 0 1024400n 0 1024402n {vdd} 1024560n {vdd}
++ 1024562n 0 1026400n 0 1026402n {vdd} 1026560n {vdd}
++ 1026562n 0 1028400n 0 1028402n {vdd} 1028560n {vdd}
++ 1028562n 0 1030400n 0 1030402n {vdd} 1030560n {vdd}
++ 1030562n 0)
 vstart start_src 0 pwl(0 0 505n 0 507n {vdd} 545n {vdd}
 + 547n 0 2505n 0 2507n {vdd} 2545n {vdd}
 + 2547n 0 4505n 0 4507n {vdd} 4545n {vdd}
@@ -58,15 +118,34 @@ vstart start_src 0 pwl(0 0 505n 0 507n {vdd} 545n {vdd}
 + 1016547n 0 1018505n 0 1018507n {vdd} 1018545n {vdd}
 + 1018547n 0 1020505n 0 1020507n {vdd} 1020545n {vdd}
 + 1020547n 0 1022505n 0 1022507n {vdd} 1022545n {vdd}
-+ 1022547n 0)
++ 1022547n 0 1024505n 0 1024507n {vdd} 1024545n {vdd}
++ 1024547n 0 1026505n 0 1026507n {vdd} 1026545n {vdd}
++ 1026547n 0 1028505n 0 1028507n {vdd} 1028545n {vdd}
++ 1028547n 0 1030505n 0 1030507n {vdd} 1030545n {vdd}
++ 1030547n 0)
 
 rclk_en    clk_en_src   clk_en   1k
 rrst_n     rst_n_src    rst_n    1k
 rrestart   restart_src  restart  1k
-rflag      flag_src     flag     1k
 rmode_req  mode_req_src mode_req 1k
 rframe     frame_src    frame    1k
 rstart     start_src    start    1k
+rflag0     flag0_src    flag0    1k
+rflag1     flag1_src    flag1    1k
+rflag2     flag2_src    flag2    1k
+rflag3     flag3_src    flag3    1k
+rflag4     flag4_src    flag4    1k
+rflag5     flag5_src    flag5    1k
+rflag6     flag6_src    flag6    1k
+rflag7     flag7_src    flag7    1k
+rflag8     flag8_src    flag8    1k
+rflag9     flag9_src    flag9    1k
+rflag10    flag10_src   flag10   1k
+rflag11    flag11_src   flag11   1k
+rflag12    flag12_src   flag12   1k
+rflag13    flag13_src   flag13   1k
+rflag14    flag14_src   flag14   1k
+rflag15    flag15_src   flag15   1k
 
 * -----------------------------------------------------------------------------
 * Loads
@@ -82,24 +161,41 @@ caz     az     0 50f
 camp    amp    0 50f
 ccmp    cmp    0 50f
 cmode   mode   0 50f
-cmotion motion 0 50f
-cbusy   busy   0 50f
+cmoved0  moved0  0 50f
+cmoved1  moved1  0 50f
+cmoved2  moved2  0 50f
+cmoved3  moved3  0 50f
+cmoved4  moved4  0 50f
+cmoved5  moved5  0 50f
+cmoved6  moved6  0 50f
+cmoved7  moved7  0 50f
+cmoved8  moved8  0 50f
+cmoved9  moved9  0 50f
+cmoved10 moved10 0 50f
+cmoved11 moved11 0 50f
+cmoved12 moved12 0 50f
+cmoved13 moved13 0 50f
+cmoved14 moved14 0 50f
+cmoved15 moved15 0 50f
+cwake    wake    0 50f
+cbusy    busy    0 50f
 
 .save v(vdd) v(clk) v(pd) v(sel) v(rst_b) v(tx) v(s1) v(s2) v(az) v(amp) v(cmp)
-+ v(mode) v(motion) v(busy)
++ v(mode) v(wake) v(busy)
++ v(moved0) v(moved1) v(moved2) v(moved3) v(moved4) v(moved5) v(moved6) v(moved7)
++ v(moved8) v(moved9) v(moved10) v(moved11) v(moved12) v(moved13) v(moved14) v(moved15)
 
 .control
 set num_threads=1
 echo "gmin = 1e-16"
-tran 20u 1025u
+tran 20u 1033u
 
 * -----------------------------------------------------------------------------
 * Read-by-read checks
 * -----------------------------------------------------------------------------
 let half = 0.5*v(vdd)[0]
 * kind: 0 flush, 1 normal, 2 difference
-let kind   = vector(12)
-let motion_expected = vector(12)
+let kind   = vector(16)
 let kind[0] = 0
 let kind[1] = 0
 let kind[2] = 1
@@ -112,14 +208,23 @@ let kind[8] = 0
 let kind[9] = 2
 let kind[10] = 2
 let kind[11] = 2
-let motion_expected = 0*motion_expected
-let motion_expected[4] = 1
-let motion_expected[11] = 1
+let kind[12] = 2
+let kind[13] = 2
+let kind[14] = 2
+let kind[15] = 2
+* moved after each read, as a number with moved0 as its lowest bit
+let moved_word = 0*kind
+let moved_word[4] = 65535
+let moved_word[11] = 65535
+let moved_word[12] = 21845
+let moved_word[13] = 13107
+let moved_word[14] = 3855
+let moved_word[15] = 255
 
 let errors = 0
 let read = 0
-let t_start = vector(12)
-repeat 12
+let t_start = vector(16)
+repeat 16
   let n = read + 1
   let t0 = -1
   meas tran t0 when v(pd)=$&half fall=$&n
@@ -143,7 +248,7 @@ repeat 12
   let tt = t0 + 1.0u
   meas tran mode_mid find v(mode) at=$&tt
   let tt = t0 + 1.75u
-  meas tran motion_end find v(motion) at=$&tt
+  meas tran wake_end find v(wake) at=$&tt
   meas tran pd_end find v(pd) at=$&tt
   let tt = t0 + 1.69u
   meas tran cmp_max max v(cmp) from=$&t0 to=$&tt
@@ -156,7 +261,7 @@ repeat 12
   let bad = 0
   let bad = bad + ((tx_mid gt half) eq 0) + ((busy_mid gt half) eq 0) + ((sel_mid gt half) eq 0)
   let bad = bad + ((pd_end gt half) eq 0)
-  let bad = bad + ((motion_end gt half) ne motion_expected[read])
+  let bad = bad + ((wake_end gt half) ne (moved_word[read] gt 0))
   let bad = bad + flush*((rst_b_tx lt half) eq 0) + flush*(s1_mid gt half)
   let bad = bad + flush*(s2_max gt half) + flush*(amp_max gt half) + flush*(cmp_max gt half)
   let bad = bad + normal*((rst_b_early lt half) eq 0) + normal*(rst_b_late lt half)
@@ -165,25 +270,45 @@ repeat 12
   let bad = bad + diff*((cmp_max gt half) eq 0) + diff*((mode_mid gt half) eq 0)
   let bad = bad + (1 - flush)*((s1_mid gt half) eq 0) + (1 - flush)*(rst_b_tx lt half)
   let bad = bad + (1 - flush)*((s2_max gt half) eq 0) + (1 - flush)*((amp_max gt half) eq 0)
+
+  * each column against its own bit of the read's word
+  let column = 0
+  let weight = 1
+  let bad_moved = 0
+  repeat 16
+    meas tran moved_end find v(moved$&column) at=$&tt
+    let moved_want = floor(moved_word[read]/weight) - 2*floor(moved_word[read]/(2*weight))
+    let bad_moved = bad_moved + ((moved_end gt half) ne moved_want)
+    let column = column + 1
+    let weight = 2*weight
+  end
+  let bad = bad + bad_moved
+
   if bad gt 0
-    echo "read $&read: $&bad failed checks"
+    echo "read $&read: $&bad failed checks, $&bad_moved of them on moved"
   end
   let errors = errors + bad
   let read = read + 1
 end
 
 * the parked clock holds every output through the 1 ms gap
-meas tran motion_hold_min min v(motion) from=12u to=1009u
+meas tran wake_hold_min min v(wake) from=12u to=1009u
 meas tran pd_hold_min min v(pd) from=12u to=1009u
 meas tran clk_hold_min min v(clk) from=11u to=1009u
-let bad = (motion_hold_min lt half) + (pd_hold_min lt half) + (clk_hold_min lt half)
+let bad = (wake_hold_min lt half) + (pd_hold_min lt half) + (clk_hold_min lt half)
+let column = 0
+repeat 16
+  meas tran moved_hold_min min v(moved$&column) from=12u to=1009u
+  let bad = bad + (moved_hold_min lt half)
+  let column = column + 1
+end
 if bad gt 0
   echo "parked hold: $&bad failed checks"
 end
 let errors = errors + bad
 
 * each release follows its start request, and no read follows the last
-let scheduled = vector(12)
+let scheduled = vector(16)
 let scheduled[0] = 0.505u
 let scheduled[1] = 2.505u
 let scheduled[2] = 4.505u
@@ -196,9 +321,13 @@ let scheduled[8] = 1016.505u
 let scheduled[9] = 1018.505u
 let scheduled[10] = 1020.505u
 let scheduled[11] = 1022.505u
+let scheduled[12] = 1024.505u
+let scheduled[13] = 1026.505u
+let scheduled[14] = 1028.505u
+let scheduled[15] = 1030.505u
 let late = t_start - scheduled
 let bad = length(late)*mean((late lt 0) + (late gt 60n))
-meas tran pd_after_min min v(pd) from=1024.3u to=1025u
+meas tran pd_after_min min v(pd) from=1032.3u to=1033u
 let bad = bad + (pd_after_min lt half)
 if bad gt 0
   echo "read start: $&bad failed checks"
@@ -288,7 +417,7 @@ let expected[3] = 200
 let measured[4] = az_rise_ns
 let expected[4] = 300
 let measured[5] = s1_fall_ns
-let expected[5] = 600
+let expected[5] = 560
 let measured[6] = tx_rise_ns
 let expected[6] = 800
 let measured[7] = tx_fall_ns
@@ -308,9 +437,9 @@ let expected[13] = 1680
 let measured[14] = sel_off_ns
 let expected[14] = 1680
 let measured[15] = diff_rst_b_fall_ns
-let expected[15] = 620
+let expected[15] = 580
 let measured[16] = diff_rst_b_rise_ns
-let expected[16] = 720
+let expected[16] = 680
 let measured[17] = cmp_rise_ns
 let expected[17] = 1600
 let measured[18] = cmp_fall_ns
@@ -322,7 +451,7 @@ if timing_errors gt 0
 end
 
 if errors eq 0
-  echo "reads = 12"
+  echo "reads = 16"
 end
 echo "errors = $&errors"
 echo "timing_errors = $&timing_errors"
