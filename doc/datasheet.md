@@ -69,10 +69,11 @@ The sequencer (rtl/seq.sv) has the pins below. Its outputs drive the column's co
 | mode | input | read mode, taken at start |
 | frame | input | first row of a frame, taken at start |
 | restart | input | starts the flush and mask rule again |
-| flag | input | FLAG from the window comparator |
+| flag[15:0] | input | FLAG from the window comparator of each column (bit i from column i) |
 | pd, sel, rst_b, tx, s1, s2, az, amp, cmp | output | column controls |
 | mode_q | output | mode of the read in progress |
-| motion | output | FLAG of the last difference read, masked after a restart |
+| moved[15:0] | output | FLAG of each column at the last difference read, masked after a restart |
+| wake | output | OR of moved[15:0], registered with it |
 | busy | output | a read is in progress |
 
 ## 3. Operation
@@ -134,9 +135,10 @@ difference rows of section 5 are specified at. The clock may be stopped between 
 
 After rst_n, and after each restart pulse, every read is a flush row (RST_B low across TX, no sampling, FLAG
 ignored) until the frame input has been seen twice, so the first whole frame after the restart is flushed. The two
-frames after it are read normally with motion held at 0, because their difference reads compare against an FD
-that has not yet received two equal transfers. From the third frame on, motion carries FLAG. A restart inside a
-frame starts the rule again. A host should pulse restart after any gap longer than one frame.
+frames after it are read normally with every moved bit held at 0, because their difference reads compare against
+an FD that has not yet received two equal transfers. From the third frame on, each moved bit carries its column's
+FLAG, and wake is set when any column moved. A restart inside a frame starts the rule again. A host should pulse
+restart after any gap longer than one frame.
 
 ### 3.4 Power-down
 

@@ -300,3 +300,9 @@ paints the merged implants of abutting cells into the top cell. The tile of sixt
 passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 39. Fix: the tile script
 turns hierarchical output off (`cif *hier write disable`), so the tile GDS holds the cells as built and the
 labels. With the old S/H it now fails nsdm.1 and psdm.1 (30 each), with the new one it passes.
+
+## 41. logic_seq kept the old S1 and difference-reset edges (benches)
+When S1 was made to end at 0.56 us and the difference-mode reset moved to 0.58-0.68 us, the sequencer and its
+Icarus bench changed but the edge table of logic_seq did not, so the co-simulated deck gave three timing errors
+at tt (S1 falling at 560 ns, RST_B at 580 and 680 ns, against 600, 620 and 720 ns). Fix: the table now holds the
+new edges, and logic_seq gives no read or timing error over its sixteen reads.
