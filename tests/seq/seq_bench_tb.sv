@@ -67,14 +67,14 @@ module seq_bench_tb;
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
-    logic clk     = 1'b1;
-    logic clk_run = 1'b1;
-    logic rst_n;
-    logic start   = 1'b0;
-    logic mode    = 1'b0;
-    logic [15:0] flag = '0;
-    logic restart = 1'b0;
-    logic frame   = 1'b0;
+    logic        clk     = 1'b1;
+    logic        clk_run = 1'b1;
+    logic        rst_n;
+    logic        start   = 1'b0;
+    logic        mode    = 1'b0;
+    logic [15:0] flag    = '0;
+    logic        restart = 1'b0;
+    logic        frame   = 1'b0;
 
     `include "seq_outputs.svh"
 
@@ -124,20 +124,20 @@ module seq_bench_tb;
     // -------------------------------------------------------------------------
     // Reference model
     // -------------------------------------------------------------------------
-    bit m_busy    = 1'b0;
-    int m_tick    = 0;
-    int m_kind    = FLUSH;
-    bit m_mode    = 1'b0;
-    bit m_sampled = 1'b0;       // this read's FLAG counts
-    bit m_cut     = 1'b0;       // a restart came during this read
-    bit [15:0] m_moved = '0;
-    int m_frames  = 0;          // frame marks since the restart, unbounded
-    int m_row     = -1;
-    bit [15:0] m_flag  = '0;    // FLAGs that the bench's comparators give this read
-    int m_end     = -10;        // clock count of the last read's end
+    bit        m_busy    = 1'b0;
+    int        m_tick    = 0;
+    int        m_kind    = FLUSH;
+    bit        m_mode    = 1'b0;
+    bit        m_sampled = 1'b0;    // this read's FLAGs count
+    bit        m_cut     = 1'b0;    // a restart came during this read
+    bit [15:0] m_moved   = '0;
+    int        m_frames  = 0;       // frame marks since the restart, unbounded
+    int        m_row     = -1;
+    bit [15:0] m_flag    = '0;      // FLAGs that the bench's comparators give this read
+    int        m_end     = -10;     // clock count of the last read's end
 
     // Bench controller's request, taken with an accepted start
-    int request_row  = -1;
+    int        request_row  = -1;
     bit [15:0] request_flag = '0;
 
     // Coverage

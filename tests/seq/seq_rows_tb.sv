@@ -65,14 +65,14 @@ module seq_rows_tb;
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
-    logic clk     = 1'b1;
-    logic clk_run = 1'b1;
-    logic rst_n   = 1'b1;
-    logic start   = 1'b0;
-    logic mode    = 1'b1;
-    logic [15:0] flag = '0;
-    logic restart = 1'b0;
-    logic frame   = 1'b0;
+    logic        clk     = 1'b1;
+    logic        clk_run = 1'b1;
+    logic        rst_n   = 1'b1;
+    logic        start   = 1'b0;
+    logic        mode    = 1'b1;
+    logic [15:0] flag    = '0;
+    logic        restart = 1'b0;
+    logic        frame   = 1'b0;
 
     logic pd, sel, rst_b, tx, s1, s2, az, amp, cmp, mode_q, wake, busy;
     logic [15:0] moved;
