@@ -71,7 +71,7 @@ rextra    xtra     0 1meg
 bslope slope 0 v = (v(sh2) - v(sh1))/(ib - ia)
 blight pdn 0 i = v(cal)*v(ical)*1e-12 + (1 - v(cal))*max(ib + v(aim)/min(v(slope), -1e9), 0)
 
-.save v(vdd) v(col) v(vout) v(s1) v(s2) v(motion) v(slope) v(vmark) v(fmark) v(vth_hi) v(vth_lo) v(nsampled)
+.save v(vdd) v(col) v(vout) v(s1) v(s2) v(wake) v(slope) v(vmark) v(fmark) v(vth_hi) v(vth_lo) v(nsampled)
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
 .tran 2n {tstop} 0 5u
 
@@ -99,7 +99,7 @@ while k <= nsampled
     let vflag = -1
     meas tran vheld find v(col) when v(s1)=$&vh fall=$&k
     meas tran vfresh find v(col) when v(s2)=$&vh fall=$&k
-    meas tran vflag find v(motion) when v(fmark)=$&vh fall=$&k
+    meas tran vflag find v(wake) when v(fmark)=$&vh fall=$&k
     let vout_k = -1
     meas tran vout_k find v(vout) when v(vmark)=$&vh fall=$&k
     let vthh = -1

@@ -5,11 +5,11 @@ pd_leak: supply current in power-down after a read
 * Run at 70 C (signoff --at temp=70). R0 (flush) and R1 (normal) on 20 us
 * frames, then the clock stays parked and the column sits in power-down.
 * idd_na is the mean of -i(vdd) from 50 to 100 us after R1's PD.
-* The harness's vdd feeds the column, the sequencer's 12 output buffers and
+* The harness's vdd feeds the column, the sequencer's 28 output buffers and
 * the 2 uA bias source. In power-down col_bias clamps IBIAS to VDD, so that
 * source's current returns to the vdd node and only its leakage to VSS
 * passes through vdd: ibias_over_vdd_mv checks the clamp.
-* Split: a replica of the sequencer's 12 output buffers on its own supply,
+* Split: a replica of the sequencer's 28 output buffers on its own supply,
 * each input on the real buffer's output (the same logic level in
 * power-down), gives their share; the column's is the rest.
 .option gmin=1e-16
@@ -44,7 +44,23 @@ xrep_az     az     0 0 vdd_rep vdd_rep rep_az     sky130_fd_sc_hd__buf_2
 xrep_amp    amp    0 0 vdd_rep vdd_rep rep_amp    sky130_fd_sc_hd__buf_2
 xrep_cmp    cmp    0 0 vdd_rep vdd_rep rep_cmp    sky130_fd_sc_hd__buf_2
 xrep_mode   mode   0 0 vdd_rep vdd_rep rep_mode   sky130_fd_sc_hd__buf_2
-xrep_motion motion 0 0 vdd_rep vdd_rep rep_motion sky130_fd_sc_hd__buf_2
+xrep_moved0  moved0  0 0 vdd_rep vdd_rep rep_moved0  sky130_fd_sc_hd__buf_2
+xrep_moved1  moved1  0 0 vdd_rep vdd_rep rep_moved1  sky130_fd_sc_hd__buf_2
+xrep_moved2  moved2  0 0 vdd_rep vdd_rep rep_moved2  sky130_fd_sc_hd__buf_2
+xrep_moved3  moved3  0 0 vdd_rep vdd_rep rep_moved3  sky130_fd_sc_hd__buf_2
+xrep_moved4  moved4  0 0 vdd_rep vdd_rep rep_moved4  sky130_fd_sc_hd__buf_2
+xrep_moved5  moved5  0 0 vdd_rep vdd_rep rep_moved5  sky130_fd_sc_hd__buf_2
+xrep_moved6  moved6  0 0 vdd_rep vdd_rep rep_moved6  sky130_fd_sc_hd__buf_2
+xrep_moved7  moved7  0 0 vdd_rep vdd_rep rep_moved7  sky130_fd_sc_hd__buf_2
+xrep_moved8  moved8  0 0 vdd_rep vdd_rep rep_moved8  sky130_fd_sc_hd__buf_2
+xrep_moved9  moved9  0 0 vdd_rep vdd_rep rep_moved9  sky130_fd_sc_hd__buf_2
+xrep_moved10 moved10 0 0 vdd_rep vdd_rep rep_moved10 sky130_fd_sc_hd__buf_2
+xrep_moved11 moved11 0 0 vdd_rep vdd_rep rep_moved11 sky130_fd_sc_hd__buf_2
+xrep_moved12 moved12 0 0 vdd_rep vdd_rep rep_moved12 sky130_fd_sc_hd__buf_2
+xrep_moved13 moved13 0 0 vdd_rep vdd_rep rep_moved13 sky130_fd_sc_hd__buf_2
+xrep_moved14 moved14 0 0 vdd_rep vdd_rep rep_moved14 sky130_fd_sc_hd__buf_2
+xrep_moved15 moved15 0 0 vdd_rep vdd_rep rep_moved15 sky130_fd_sc_hd__buf_2
+xrep_wake   wake   0 0 vdd_rep vdd_rep rep_wake   sky130_fd_sc_hd__buf_2
 xrep_busy   busy   0 0 vdd_rep vdd_rep rep_busy   sky130_fd_sc_hd__buf_2
 
 .save v(vdd) v(pd) v(s2) v(ibias) vdd#branch vdd_rep#branch

@@ -81,8 +81,6 @@ amark_out [vmark_d fmark_d] [vmark fmark] mark_bridge
 rvmark vmark 0 1meg
 rfmark fmark 0 1meg
 
-* ---- loads on the sequencer's own outputs and on FLAG ---------------------------------
-* FLAG runs to the sequencer's input bridge; its wire is counted like the others.
-cmotion motion 0 20f
+* ---- loads on the sequencer's own outputs -------------------------------------------
+cwake   wake   0 20f
 cbusy   busy   0 20f
-cflag   flag   0 20f

@@ -31,7 +31,7 @@ vmode    mode_src    0 pwl(0 0 {t0+2.5*tframe} 0 {t0+2.5*tframe+2n} {vdd})
 ilight pdn 0 pwl(0 0 {tpower} {ilight} {t0+3*tframe+1.5u} {ilight} {t0+3*tframe+1.6u} {ilight+istep}
 + {t0+4*tframe+1.5u} {ilight+istep} {t0+4*tframe+1.6u} {ilight})
 
-.save v(vdd) v(col) v(vout) v(s1) v(s2) v(amp) v(motion) v(vmark) v(fmark)
+.save v(vdd) v(col) v(vout) v(s1) v(s2) v(amp) v(wake) v(vmark) v(fmark)
 + v(xcol.xunit.xdiff.inn) v(xcol.xunit.xdiff.csb) v(xcol.xunit.xdiff.cfb)
 * The maximum step is set apart from the print step: ngspice would cap it at 2 ns.
 .tran 2n {tstop} 0 5u
@@ -73,7 +73,7 @@ while k <= nread
     meas tran vfresh find v(col) when v(s2)=$&vh fall=$&k
     * at CMP in difference reads, at the fall of AMP in normal reads
     meas tran vout_k find v(vout) when v(vmark)=$&vh fall=$&k
-    meas tran vflag find v(motion) when v(fmark)=$&vh fall=$&k
+    meas tran vflag find v(wake) when v(fmark)=$&vh fall=$&k
     * the output must hold from CMP until AMP falls; in a normal read both
     * samples are at the fall of AMP
     meas tran vout_fall find v(vout) when v(amp)=$&vh fall=$&k
