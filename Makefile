@@ -12,6 +12,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
 .PHONY: all build venv netlists layout pictures read test pytest review crossings mismatch clean
+.PHONY: slice-full slice-fpn clock-sweep
 
 all: read
 
@@ -103,6 +104,31 @@ crossings: build
 
 mismatch: build
 	for c in tt ss_cold ff_hot; do signoff sim signoff/dev_mismatch.toml strongarm_offset --corner $$c; done
+
+# The slice's long runs, outside CI; doc/review.md records their figures
+# The corners run side by side, one folder each.
+SLICE_CORNERS := tt ss_cold ff_hot
+FPN_SAMPLES   ?= 4
+slice-full: build
+	@mkdir -p build/slice
+	for c in $(SLICE_CORNERS); do \
+	  signoff sim signoff/slice.toml slice_full --corner $$c --out build/slice/full_$$c > build/slice/full_$$c.log 2>&1 & \
+	done; wait
+	grep -h -E "^slice_full|errors|settle_us|victim" build/slice/full_*.log
+
+slice-fpn: build
+	@mkdir -p build/slice
+	signoff sim signoff/slice.toml slice_fpn --corner tt --samples $(FPN_SAMPLES) --out build/slice/fpn > build/slice/fpn.log 2>&1
+	grep -h -E "fpn_|offset_mean" build/slice/fpn.log
+
+# The row bench at sequencer clocks from 40 to 60 MHz
+CLOCKS := 40e6 45e6 50e6 55e6 60e6
+clock-sweep: build
+	@mkdir -p build/clock
+	for f in $(CLOCKS); do for c in $(SLICE_CORNERS); do \
+	  signoff sim signoff/column.toml row --corner $$c --at fclk=$$f --out build/clock/row_$${c}_$$f > build/clock/row_$${c}_$$f.log 2>&1 & \
+	done; wait; done
+	grep -H -E "errors|vout_hold" build/clock/*.log
 
 clean:
 	rm -rf build

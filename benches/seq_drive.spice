@@ -14,7 +14,7 @@
 *             in   window comparator FLAG of each column
 *   restart   in   restart of the flush rule
 *   frame     in   first row of a frame
-*   clk       out  50 MHz clock as the sequencer sees it, 1 ns edges
+*   clk       out  the sequencer's clock (fclk, 50 MHz), 1 ns edges
 *   pd sel rst_b tx s1 s2 az amp cmp mode busy
 *             out  sequencer controls, each from a sky130_fd_sc_hd__buf_2
 *   moved0 .. moved15
@@ -27,14 +27,15 @@
 * -----------------------------------------------------------------------------
 * Clock
 * -----------------------------------------------------------------------------
-* A NAND with its output fed back oscillates at 1 / (2 x 10 ns) while clk_en is
+* A NAND with its output fed back oscillates at fclk while clk_en is
 * high and stops with clk high, so a parked clock adds no time points. The
 * sequencer takes it digitally: a round trip through an analog node would
 * move its edges by up to the ramp time, with the time step.
 aclk_gate [clk_en] [clk_en_d] seq_in_bridge
 aclk_osc  [clk_en_d clk_d] clk_d seq_clk_nand
 aclk_out  [clk_d] [clk] seq_out_bridge
-.model seq_clk_nand d_nand rise_delay=10n fall_delay=10n input_load=1f
+.param fclk=50e6
+.model seq_clk_nand d_nand rise_delay={0.5/fclk} fall_delay={0.5/fclk} input_load=1f
 
 * -----------------------------------------------------------------------------
 * Inputs
