@@ -2,14 +2,22 @@
 * column.spice: one pixel column, pixel to motion flag
 * =============================================================================
 * column_unit is everything under one pixel column; the slice places sixteen
-* of them on one row driver. column is one unit with its own row driver.
+* of them on one row driver and one bias_ref. column is one unit with its own
+* row driver and bias_ref.
 * Controls arrive at logic level; kit buffers give each its real edge.
 * The photodiode junction is the pixel's; the bench's light current is on PDN.
 
 .include sc_diff.spice
 .include window.spice
 
-.subckt column_unit VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
+.subckt col_tap IBIAS VBR VDD
+* 3/3: long enough for matching and output resistance, still saturated at
+* ss_cold, where col_bias's IBIAS sits 0.42 V below VDD. A larger gate would
+* kick VBR harder at each wake, when sixteen drains leave VDD together.
+xtap IBIAS VBR VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends col_tap
+
+.subckt column_unit VDD VSS VBR PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
 + VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL
 
 * control buffers
@@ -22,7 +30,8 @@ xbuf_cmp  CMP  VSS VSS VDD VDD cmp_buf  sky130_fd_sc_hd__buf_2
 xbuf_mode MODE VSS VSS VDD VDD mode_buf sky130_fd_sc_hd__buf_2
 
 * bias
-xbias IBIAS pd_buf VBN VBNC VBP VBPC VDD VSS col_bias
+xtap  ibias VBR VDD col_tap
+xbias ibias pd_buf VBN VBNC VBP VBPC VDD VSS col_bias
 
 * pixel of the active row
 xpix  VDD VSS PDN TX RST_B SEL COL pixel
@@ -50,6 +59,10 @@ xbuf_tx   TX_I  VSS VSS VDD VDD tx_buf  sky130_fd_sc_hd__buf_2
 xbuf_rst  RST_I VSS VSS VDD VDD rst_buf sky130_fd_sc_hd__buf_2
 xdrv  sel_buf tx_buf rst_buf SEL TX RST_B VDD VSS row_drv
 
-xunit VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
+* bias reference
+xbuf_pdr  PD    VSS VSS VDD VDD pdr_buf sky130_fd_sc_hd__buf_2
+xref  IBIAS pdr_buf VBR VDD VSS bias_ref
+
+xunit VDD VSS VBR PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
 + VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL column_unit
 .ends column

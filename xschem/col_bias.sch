@@ -68,12 +68,12 @@ C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {reference switch, NMOS half} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MSWP
-W=0.42
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {PMOS half carries the current at ss_cold, where the NMOS half starves} 60 300 0 0 0.2 0.2 {}
+T {PMOS half carries the current at ss_cold, where the NMOS half starves; 2/0.5 holds IBIAS at 1.20 V there, inside the tap's compliance; regular Vt, since an lvt switch leaks 5 nA in power-down at ff_hot} 60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 420 260 0 0 {name=RN
 L=90
 model=res_high_po_0p35
