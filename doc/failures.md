@@ -300,3 +300,23 @@ paints the merged implants of abutting cells into the top cell. The tile of sixt
 passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 39. Fix: the tile script
 turns hierarchical output off (`cif *hier write disable`), so the tile GDS holds the cells as built and the
 labels. With the old S/H it now fails nsdm.1 and psdm.1 (30 each), with the new one it passes.
+
+## 41. A PMOS tap could not feed col_bias at ss_cold (col_bias, R4-10)
+Each column's IBIAS now comes from a PMOS tap instead of the bench's ideal source. At ss_cold col_bias's IBIAS sat
+at 1.51 V of 1.62 V, because only the PMOS half of its reference switch (W = 0.42 um, L = 2 um) conducts there and
+it needs that gate drive. A 4/4 tap had 0.15 V left and gave 1.72 uA instead of 2 uA (operating point, tap into
+col_bias, schematic). Fix: that PMOS is now 2/0.5, which holds IBIAS at 1.20 V, and the 3/3 tap gives 1.95 uA at
+ss_cold. An lvt 1/1 switch reached 1.02 V but leaked 5.3 nA a column in power-down at ff_hot.
+
+## 42. The held gate line jumped 120 mV at every wake (bias_ref)
+The first bias_ref pulled its NMOS mirror gate to VSS in power-down while VBR was held. At the wake the mirror
+gate took 0.3 to 0.4 us to charge from the 2 uA, and in that time the PMOS reference, its diode closed again,
+charged VBR up by 120 to 160 mV (slice deck at ss_cold, schematic), so the far column's sink current settled
+within 1 % only after 0.49 us. Fix: the mirror gate is held as well (MN1's diode opens in power-down) and a series
+switch breaks the reference branch instead, so both halves resume together. The far column's sink now settles in
+0.39 us against 0.37 us with an ideal source (slice_bias, ss_cold).
+
+## 43. Point-to-point ringing in the slice bias deck (bench)
+With the trapezoidal rule the sink current through the ideal 0.6 V column-line source alternated by 0.3 uA from
+one time point to the next for as long as the run lasted, and the settling times read 1.2 to 1.6 us. Fix: the
+deck uses gear integration, and the settling time of col_bias on an ideal source is 0.37 us at ss_cold.
