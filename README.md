@@ -18,7 +18,7 @@ and the longest frame interval over long frame records. The datasheet is `doc/da
 The blocks below are connected as in `spice/column.spice`.
 
 ```
- IBIAS ─► col_bias ── VBN VBNC VBP VBPC (PD turns every bias off) ─────────┬──────────────┬──────────┐
+ IBIAS ─► bias_ref ─ VBR ─► tap ─► col_bias ─ VBN VBNC VBP VBPC ───────────┬──────────────┬──────────┐
                                                                            │              │          │
  bench light I_ph ─► pixel (4T) ─ COL ─┬─ rows_load (127 off rows, wire C)  │              │          │
    (n+ photodiode) TX RST_B SEL        ├─ col_sink (cascoded NMOS, 4 uA) ───┘              │          │
@@ -29,6 +29,10 @@ The blocks below are connected as in `spice/column.spice`.
         ▲                                                                           VTH_HI, VTH_LO        │
         └───────────────────────────────── FLAG ◄─────────────────────────────────────────────────────────┘
 ```
+
+Each column's col_bias takes its 2 uA from its own PMOS tap on the gate line VBR, which bias_ref sets from the
+bench current. Power-down turns every bias off except VBR, which bias_ref holds on its gate capacitance and a MIM,
+so that the taps carry their current as soon as a column wakes; one bias_ref serves the sixteen columns of a slice.
 
 The differencing stage gives VOUT = VREF + 2 (V(OUT1) - V(OUT2)). In normal mode VREF is VREF_CDS (0.45 V) and
 VOUT rises with light. In difference mode VREF is VREF_DIF (0.8 V), and the window flags motion when the
@@ -150,7 +154,7 @@ for the plots), and the sky130A kit under `$PDK_ROOT`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: pixel, row_drv, col_sink, col_bias, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
+| `xschem/` | leaf cells: pixel, row_drv, col_sink, col_bias, bias_ref, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
 | `spice/` | SPICE above the leaves: sc_diff, window, column, and tile (the LVS schematic of sixteen drawn columns) |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
 | `layout/` | pixel.tcl and sh.tcl (Magic), tile.tcl (sixteen columns placed from them), picture.py and the pictures |
