@@ -28,7 +28,8 @@ The column contains these blocks, each at transistor level on the kit's devices.
 |---|---|
 | pixel | n+ photodiode on the substrate (2.2 x 2.2 um) with a 3.25 x 3.25 um MIM on its node (C_PD about 31 fF in all at tt), an NMOS transfer gate (TX), a 3 x 3 um MIM on FD (C_FD about 25 fF in all at tt), long-channel PMOS hard reset to VDD, NMOS source follower and row select |
 | row_drv | drivers of SEL, TX and RST_B for the active row; RST_B rises as a ramp on a 4 x 4 um MIM so that the reset PMOS's channel charge returns to VDD |
-| col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the 2 uA bench current; power-down takes every bias to its off rail |
+| bias_ref, tap | the reference that sets the gate line VBR from the 2 uA bench current, and the column's PMOS tap (3/3) on VBR that feeds col_bias its 2 uA; bias_ref holds VBR on its gates and a 1 pF MIM through power-down, and one bias_ref serves a slice of sixteen columns |
+| col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the tap's current; power-down takes every bias except VBR to its off rail |
 | rows_load | the 127 idle rows on COL |
 | sh | dual sample-and-hold: two transmission gates, C1 = C2 = 0.5 pF MIM (common-centroid), two PMOS lvt source followers in their own n-wells |
 | sc_diff | switched-capacitor differencing stage, Cs = 2 Cf, around a folded-cascode OTA: VOUT = VREF + 2 (V(OUT1) - V(OUT2)) |
@@ -140,8 +141,8 @@ frame starts the rule again. A host should pulse restart after any gap longer th
 
 ### 3.4 Power-down
 
-Between reads PD is high: every bias goes to its off rail, the reference current's path opens and the row is
-deselected. The column draws 0.18 to 2.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
+Between reads PD is high: every bias except VBR goes to its off rail, the reference current's path opens and the
+row is deselected. VBR is held on its capacitance, so the taps deliver their current at the release. The column draws 0.18 to 2.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
 CDS output settles within 1 mV of its awake value in at most 1.50 us, inside the 1.68 us read.
 
 ## 4. Changes from the photogate original
