@@ -121,7 +121,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MN2
 W=4
 L=8
 nf=1
-mult=1
+mult=4
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
@@ -131,14 +131,14 @@ C {devices/lab_pin.sym} 1280 230 0 1 {name=l29 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l30 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {mirror output, copy of MN1} 1320 300 0 0 0.2 0.2 {}
+T {mirror output, four copies of MN1 (mult=4)} 1320 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MSER
-W=4
+W=8
 L=1
 nf=1
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l33 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l35 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {breaks the reference branch in power-down; wide for a small drop} 60 560 0 0 0.2 0.2 {}
+T {breaks the reference branch in power-down; wide for a small drop at 8 uA} 60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 520 0 0 {name=MPR
 W=3
 L=3
 nf=1
-mult=1
+mult=4
 ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 sig_type=std_logic lab=VBR}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l39 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {reference, a copy of the column tap (3/3)} 480 560 0 0 0.2 0.2 {}
+T {reference, four copies of the column tap at 2 uA each (mult=4): a quarter of the noise power a single copy puts on VBR} 480 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MDP
 W=1
 L=1

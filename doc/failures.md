@@ -320,3 +320,11 @@ switch breaks the reference branch instead, so both halves resume together. The 
 With the trapezoidal rule the sink current through the ideal 0.6 V column-line source alternated by 0.3 uA from
 one time point to the next for as long as the run lasted, and the settling times read 1.2 to 1.6 us. Fix: the
 deck uses gear integration, and the settling time of col_bias on an ideal source is 0.37 us at ss_cold.
+
+## 44. The bias taps added read noise (bias_ref, cds_noise)
+With the 2 uA coming from a tap on VBR instead of the bench's noiseless source, cds_noise at tt rose from 483 uV
+(same column, ideal source in the tap's place) to 531 uV. Holding VBR with a voltage source gave 495 uV, so the
+reference's noise on VBR carried most of the rise and the tap itself about 12 uV. Fix, partial: the reference
+runs four copies of the tap at 2 uA each from a 1:4 mirror, which cuts the noise power of MPR and MN2 on VBR by
+four and gives 523 uV (`signoff sim signoff/column.toml cds_noise --corner tt`, schematic bias). MN1's noise is
+mirrored up by the same ratio, so it is not reduced. In the slice this noise is common to the sixteen columns.
