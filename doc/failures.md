@@ -323,8 +323,8 @@ deck uses gear integration, and the settling time of col_bias on an ideal source
 
 ## 44. The bias taps added read noise (bias_ref, cds_noise)
 With the 2 uA coming from a tap on VBR instead of the bench's noiseless source, cds_noise at tt rose from 483 uV
-(same column, ideal source in the tap's place) to 531 uV. Holding VBR with a voltage source gave 495 uV, so the
-reference's noise on VBR carried most of the rise and the tap itself about 12 uV. Fix, partial: the reference
+(the cds_noise deck with an ideal 2 uA source in the tap's place) to 531 uV. Holding VBR with a voltage source gave
+495 uV, so the reference's noise on VBR carried most of the rise and the tap itself about 12 uV. Fix, partial: the reference
 runs four copies of the tap at 2 uA each from a 1:4 mirror, which cuts the noise power of MPR and MN2 on VBR by
 four and gives 523 uV (`signoff sim signoff/column.toml cds_noise --corner tt`, schematic bias). MN1's noise is
 mirrored up by the same ratio, so it is not reduced. In the slice this noise is common to the sixteen columns.
