@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := pixel row_drv col_sink col_bias rows_load sh ota tgate strongarm
+CELLS    := pixel row_drv row_load col_sink col_bias rows_load sh ota tgate strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS      := $(LAYOUTS:%=build/layout/%.gds)

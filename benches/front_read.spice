@@ -34,6 +34,8 @@ rtx tx_src tx_i 1k
 xbias ibias pd vbn vbnc vbp vbpc vddb 0 col_bias
 xdrv sel_i tx_i rst_i sel tx rst_b vdd 0 row_drv
 xpix vdd 0 pdn tx rst_b sel col pixel
+* the slice's other fifteen pixels and their row-line metal, as in the column
+xrowl sel tx rst_b vdd 0 row_load
 * The light starts as the flush ends: lit through the flush, the compressed
 * current forward-biases the photodiode and ngspice stops at TX's edge.
 ilight pdn 0 pwl(0 0 0.35u 0 0.351u {iph})
@@ -44,8 +46,8 @@ xsink col_m vbn vbnc 0 col_sink
 * loads
 * S/H stand-in: the two TG inputs and their share of C1/C2 while tracking
 csh col 0 50f
-* Row lines carry no wire estimate, since the ramp's capacitance is inside
-* row_drv and the drawn pixel brings its own wiring.
+* Row lines carry row_load's wire estimate of fifteen pitches, as in the
+* column; the drawn pixel brings its own pitch.
 * bias loads: sh and ota estimate
 * 16 PMOS units, 8 PMOS cascodes, 8 NMOS units, 4 NMOS cascodes
 xlp dlp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16

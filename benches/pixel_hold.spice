@@ -21,8 +21,8 @@ ibias vdd ibias dc 2u
 * The run starts inside the flush, RST_B low with TX, S1 and S2 high, so the
 * operating point has no floating node. The sequencer's timing follows.
 *   frame 0  flush       RST_B low 0-1.04 us, TX 0.80-0.96 us
-*   frames 1-3  normal   RST_B low 0.04-0.16 us, S1 0.20-0.60, TX 0.80-0.96, S2 0.96-1.28
-*   frame 4  difference  S1 0.20-0.60, RST_B low 0.62-0.72, TX 0.80-0.96, S2 0.96-1.28
+*   frames 1-3  normal   RST_B low 0.04-0.16 us, S1 0.20-0.56, TX 0.80-0.96, S2 0.96-1.28
+*   frame 4  difference  S1 0.20-0.56, RST_B low 0.58-0.68, TX 0.80-0.96, S2 0.96-1.28
 * SEL and wake every frame from 0 to 1.68 us.
 vsel sel_src 0 pulse({vdd} 0 1.68u 1n 1n {tf-1.68u-2n} {tf})
 vpd  pd_src  0 pulse(0 {vdd} 1.68u 1n 1n {tf-1.68u-2n} {tf})
@@ -31,7 +31,7 @@ vrst rst_src 0 pwl(0 0 1.04u 0 1.041u {vdd}
 + {f1+0.04u} {vdd} {f1+0.041u} 0 {f1+0.16u} 0 {f1+0.161u} {vdd}
 + {f2+0.04u} {vdd} {f2+0.041u} 0 {f2+0.16u} 0 {f2+0.161u} {vdd}
 + {f3+0.04u} {vdd} {f3+0.041u} 0 {f3+0.16u} 0 {f3+0.161u} {vdd}
-+ {f4+0.62u} {vdd} {f4+0.621u} 0 {f4+0.72u} 0 {f4+0.721u} {vdd})
++ {f4+0.58u} {vdd} {f4+0.581u} 0 {f4+0.68u} 0 {f4+0.681u} {vdd})
 
 vtx tx_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0
 + 0.80u 0 0.801u {vdd} 0.96u {vdd} 0.961u 0
@@ -41,10 +41,10 @@ vtx tx_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0
 + {f4+0.80u} 0 {f4+0.801u} {vdd} {f4+0.96u} {vdd} {f4+0.961u} 0)
 
 vs1 s1_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0
-+ {f1+0.20u} 0 {f1+0.201u} {vdd} {f1+0.60u} {vdd} {f1+0.601u} 0
-+ {f2+0.20u} 0 {f2+0.201u} {vdd} {f2+0.60u} {vdd} {f2+0.601u} 0
-+ {f3+0.20u} 0 {f3+0.201u} {vdd} {f3+0.60u} {vdd} {f3+0.601u} 0
-+ {f4+0.20u} 0 {f4+0.201u} {vdd} {f4+0.60u} {vdd} {f4+0.601u} 0)
++ {f1+0.20u} 0 {f1+0.201u} {vdd} {f1+0.56u} {vdd} {f1+0.561u} 0
++ {f2+0.20u} 0 {f2+0.201u} {vdd} {f2+0.56u} {vdd} {f2+0.561u} 0
++ {f3+0.20u} 0 {f3+0.201u} {vdd} {f3+0.56u} {vdd} {f3+0.561u} 0
++ {f4+0.20u} 0 {f4+0.201u} {vdd} {f4+0.56u} {vdd} {f4+0.561u} 0)
 
 vs2 s2_src 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0
 + {f1+0.96u} 0 {f1+0.961u} {vdd} {f1+1.28u} {vdd} {f1+1.281u} 0
@@ -69,6 +69,8 @@ xbuf_s2  s2_a  0 0 vdd vdd s2    sky130_fd_sc_hd__buf_2
 * ---- pixel, its row driver and photodiode ---------------------------------------
 xdrv sel_i tx_i rst_i sel tx rst_b vdd 0 row_drv
 xpix vdd 0 pdn tx rst_b sel col pixel
+* the slice's other fifteen pixels and their row-line metal, as in the column
+xrowl sel tx rst_b vdd 0 row_load
 xpd  pdn 0 photodiode iph={iph}
 
 * ---- column line as in the column: other rows, sink, bias, S/H ---------------------
@@ -82,7 +84,7 @@ xcs1b out1 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 xcs2a out2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 xcs2b out2 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=25 MF=1
 
-.save v(vdd) v(col) v(s1) v(s2) v(pdn) v(xpix.fd)
+.save v(vdd) v(col) v(s1) v(s2) v(pdn) v(xpix.fd) v(tx) v(rst_b)
 
 .control
 set num_threads=1
@@ -96,6 +98,8 @@ let light[2] = 9e-12
 let err = vector(3)
 let nfail = 0
 let worst = 0
+let kick_worst = -1000
+let rstb_tx_low = 1000
 let level = 0
 
 while level < 3
@@ -127,6 +131,28 @@ while level < 3
       let worst = err_level
     end
   end
+
+  * Reset kick: the highest FD - VDD from the release of RST_B to TX, in the
+  * last normal read (frame 3) and in the difference read (frame 4); and RST_B
+  * as TX rises through half VDD in the difference read.
+  let fdmax_n = -1
+  let fdmax_d = -1
+  let ttx = -1
+  let rstb_tx = -1
+  meas tran fdmax_n max v(xpix.fd) from=3.00016m to=3.0008m
+  meas tran fdmax_d max v(xpix.fd) from=4.00068m to=4.0008m
+  meas tran ttx when v(tx)=$&vh rise=1 td=4.0007m
+  meas tran rstb_tx find v(rst_b) at=$&ttx
+  if fdmax_n < 0 | fdmax_d < 0 | ttx < 4.0008m | rstb_tx < 0
+    let nfail = nfail + 1
+    echo "level $&level: the reset kick or TX's rise was not found"
+  else
+    let kick_n_mv = 1000*(fdmax_n - v(vdd)[0])
+    let kick_d_mv = 1000*(fdmax_d - v(vdd)[0])
+    echo "level $&level: kick_normal_mv = $&kick_n_mv kick_difference_mv = $&kick_d_mv rst_b_at_tx = $&rstb_tx"
+    let kick_worst = max(kick_worst, max(kick_n_mv, kick_d_mv))
+    let rstb_tx_low = min(rstb_tx_low, rstb_tx)
+  end
   let level = level + 1
 end
 
@@ -141,6 +167,8 @@ else
   echo "err_mid_mv = $&err_mid_mv"
   echo "err_full_mv = $&err_full_mv"
   echo "err_mv = $&err_mv"
+  echo "kick_mv = $&kick_worst"
+  echo "rstb_tx = $&rstb_tx_low"
 end
 .endc
 .end

@@ -2,7 +2,8 @@
 * column.spice: one pixel column, pixel to motion flag
 * =============================================================================
 * column_unit is everything under one pixel column; the slice places sixteen
-* of them on one row driver. column is one unit with its own row driver.
+* of them on one row driver. column is one unit with its own row driver and
+* the row-line load of the slice's other fifteen pixels.
 * Controls arrive at logic level; kit buffers give each its real edge.
 * The photodiode junction is the pixel's; the bench's light current is on PDN.
 
@@ -49,6 +50,9 @@ xbuf_sel  SEL_I VSS VSS VDD VDD sel_buf sky130_fd_sc_hd__buf_2
 xbuf_tx   TX_I  VSS VSS VDD VDD tx_buf  sky130_fd_sc_hd__buf_2
 xbuf_rst  RST_I VSS VSS VDD VDD rst_buf sky130_fd_sc_hd__buf_2
 xdrv  sel_buf tx_buf rst_buf SEL TX RST_B VDD VSS row_drv
+* the slice's other fifteen pixels and fifteen pitches of row-line metal, so that
+* the column's RST_B ramps as the slice's does (R5-1)
+xrowl SEL TX RST_B VDD VSS row_load
 
 xunit VDD VSS IBIAS PDN PD SEL TX RST_B S1 S2 AZ AMP CMP MODE
 + VCM VREF_CDS VREF_DIF VTH_HI VTH_LO VOUT FLAG COL column_unit

@@ -150,7 +150,7 @@ for the plots), and the sky130A kit under `$PDK_ROOT`.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: pixel, row_drv, col_sink, col_bias, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
+| `xschem/` | leaf cells: pixel, row_drv, row_load, col_sink, col_bias, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
 | `spice/` | SPICE above the leaves: sc_diff, window, column, and tile (the LVS schematic of sixteen drawn columns) |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
 | `layout/` | pixel.tcl and sh.tcl (Magic), tile.tcl (sixteen columns placed from them), picture.py and the pictures |

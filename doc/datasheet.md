@@ -27,7 +27,8 @@ The column contains these blocks, each at transistor level on the kit's devices.
 | block | contents |
 |---|---|
 | pixel | n+ photodiode on the substrate (2.2 x 2.2 um) with a 3.25 x 3.25 um MIM on its node (C_PD about 31 fF in all at tt), an NMOS transfer gate (TX), a 3 x 3 um MIM on FD (C_FD about 25 fF in all at tt), long-channel PMOS hard reset to VDD, NMOS source follower and row select |
-| row_drv | drivers of SEL, TX and RST_B for the active row; RST_B rises as a ramp on a 4 x 4 um MIM so that the reset PMOS's channel charge returns to VDD |
+| row_drv | drivers of SEL, TX and RST_B for the sixteen pixels of a slice row; RST_B rises as a ramp, a W/L = 1.4/20 um starve PMOS charging the line's own load, so that the reset PMOS's channel charge returns to VDD |
+| row_load | the row-line load of the slice's other fifteen pixels (their SEL, TX and RST_B gates and fifteen pitches of metal), so that the single column's RST_B ramps as the slice's does |
 | col_sink, col_bias | cascoded 4 uA NMOS column sink and the bias generator, mirrored from the 2 uA bench current; power-down takes every bias to its off rail |
 | rows_load | the 127 idle rows on COL |
 | sh | dual sample-and-hold: two transmission gates, C1 = C2 = 0.5 pF MIM (common-centroid), two PMOS lvt source followers in their own n-wells |
@@ -303,7 +304,7 @@ wiring.
 | sc_diff | about 1300 (estimate, its nine standard cells at their footprints) | schematic devices |
 | window | about 2600 (estimate, of which the two 1 pF threshold decoupling MIMs take 970 um2 of devices) | schematic devices |
 | col_bias, col_sink | about 470 (estimate) | schematic devices |
-| row_drv | about 55 (estimate) | schematic devices |
+| row_drv | about 70 (estimate; the 1.4 x 20 um starve in place of the 4 x 4 um ramp MIM) | schematic devices |
 
 The pixel's own contents would fit a square of 7.93 um. Its two MIMs may lie over the transistors but not over
 the photodiode, and the MIM spacing rule (capm.2a, 0.84 um in x or in y in Magic's rules, to the neighbours' MIMs

@@ -300,3 +300,28 @@ paints the merged implants of abutting cells into the top cell. The tile of sixt
 passed both decks, while the same cells placed by KLayout gave the 60 errors of entry 39. Fix: the tile script
 turns hierarchical output off (`cif *hier write disable`), so the tile GDS holds the cells as built and the
 labels. With the old S/H it now fails nsdm.1 and psdm.1 (30 each), with the new one it passes.
+
+## 41. RST_B's ramp left the reset on at TX with sixteen pixels on the line (row_drv, R4-13, R5-5)
+The ramp of entry 28 (a W = 0.42, L = 11 um starve into a 4 x 4 um MIM) was set for one pixel's few fF. With
+the slice's load on the line, sixteen reset gates and 205 um of metal (about 120 fF; row_load in the column), RST_B
+stood at 0.46 V in the column and 0.56 V in the slice when TX rose in the difference read at ss_cold, against a
+working level of 1.10 V, and the reset PMOS carried 0.6 uA with FD 0.5 V below VDD: the transferred charge would go
+to VDD (row_line, schematic driver, extracted pixels). The working level is RST_B at which the pixel's reset PMOS,
+source at VDD and drain 0.5 V below, carries 10 pA, which takes 0.2 mV from FD over the 0.48 us from TX to the end
+of S2: 1.10 V at ss_cold (VDD - 0.52 V), 1.36 V at tt, 1.65 V at ff_hot, 1.27 V at ss and 70 C. Fix: no ramp MIM
+(the cap corners, high at ss_cold and low at ff_hot, would widen the spread), and the starve at W/L = 1.4/20 with
+its gate on VSS. RST_B at TX is 1.28 / 1.65 / 1.89 V at ss_cold / tt / ff_hot in the column (1.44 / 1.81 / 2.07 V in
+the slice, where TX couples 1.08 fF a pitch into RST_B), the kick 14.8 / 18.5 / 21.3 mV, and column and slice agree
+within 0.03 mV of kick and 5 mV of RST_B before TX moves (row_line).
+
+## 42. A starve sized at ss_cold missed the working level at ss and 70 C (row_drv)
+W/L = 1.3/20 put RST_B at 1.22 V at TX at ss_cold, but at ss and 70 C the reset PMOS's subthreshold current raises
+the working level to 1.27 V, and RST_B reached 1.266 V there (12 pA). pixel_hold and diff_static run the ss corner
+at 70 C. Fix: W = 1.4 um, 1.31 V against 1.27 V at ss and 70 C, for 0.4 mV more kick at ff_hot (21.3 mV).
+
+## 43. Two long starves in series stepped RST_B with their channel charge (row_drv)
+A starve of two W = 2.6, L = 20 um devices in series (W/L as 1.3/20) holds about four times the channel charge of one,
+and on release that charge lands on RST_B as a step: the kick at ff_hot rose to 30.6 mV (26.3 mV at W = 2.2). Fix: one
+device, L = 20 um (the kit's longest bin; L = 22 um has no model). Its channel charge still starts the ramp fast and
+its top is slow, so at equal RST_B at TX at ss_cold it kicks about 2 mV less at ff_hot than L = 11 um (20.9 against
+22.8 mV at 1.22 V).
