@@ -3,7 +3,8 @@
 * =============================================================================
 * column_unit is everything under one pixel column; the slice places sixteen
 * of them on one row driver and one bias_ref. column is one unit with its own
-* row driver and bias_ref.
+* row driver, bias_ref and the row-line load of the slice's other fifteen
+* pixels.
 * Controls arrive at logic level; kit buffers give each its real edge.
 * The photodiode junction is the pixel's; the bench's light current is on PDN.
 
@@ -69,6 +70,9 @@ xbuf_sel  SEL_I VSS VSS VDD VDD sel_buf sky130_fd_sc_hd__buf_2
 xbuf_tx   TX_I  VSS VSS VDD VDD tx_buf  sky130_fd_sc_hd__buf_2
 xbuf_rst  RST_I VSS VSS VDD VDD rst_buf sky130_fd_sc_hd__buf_2
 xdrv  sel_buf tx_buf rst_buf SEL TX RST_B VDD VSS row_drv
+* the slice's other fifteen pixels and fifteen pitches of row-line metal, so that
+* the column's RST_B ramps as the slice's does (R5-1)
+xrowl SEL TX RST_B VDD VSS row_load
 
 * bias reference
 xbuf_pdr  PD    VSS VSS VDD VDD pdr_buf sky130_fd_sc_hd__buf_2

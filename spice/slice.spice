@@ -30,11 +30,8 @@ xdec_dif  VREF_DIF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xdec_hi   VTH_HI   VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xdec_lo   VTH_LO   VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* horizontal lines over 16 pitches (205 um), wire estimate
-* 1.5 fF a pitch on each row line, 2 fF on each control and reference line
-cw_sel  SEL      VSS 24f
-cw_tx   TX       VSS 24f
-cw_rst  RST_B    VSS 24f
+* horizontal lines over 16 pitches (205 um), wire estimate, 2 fF a pitch
+* The row lines have none here: each extracted pixel carries its own pitch.
 cw_pd   PD       VSS 32f
 cw_s1   S1       VSS 32f
 cw_s2   S2       VSS 32f
