@@ -31,7 +31,7 @@ DECKS = ROOT / "benches" / "model"
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 from records import RecordError, read_records  # noqa: E402
 STANDARD_CELLS = "sky130_fd_sc_hd.spice"
-CELLS = ("pixel", "sh", "ota", "tgate", "col_bias", "col_sink", "rows_load", "row_drv", "row_load", "strongarm")
+CELLS = ("pixel", "sh", "ota", "tgate", "col_bias", "bias_ref", "col_sink", "rows_load", "row_drv", "row_load", "strongarm")
 GENERATOR = "python3 -m model.gain, the model_gain bench of signoff at this corner; make model-params copies it to model/params"
 
 # ---- bench levels, as in benches/column_harness.spice ---------------------------
