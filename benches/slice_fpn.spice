@@ -12,6 +12,7 @@ slice_fpn: column offsets of the whole slice at two light levels
 *   R1    normal  level A (1.5 pA a 1 ms frame, about 45 mV of COL)
 *   R2    normal  level B (6 pA a 1 ms frame, about 185 mV of COL)
 .option gmin=1e-16
+.option klu
 .include ../spice/slice.spice
 .include read_harness.spice
 

@@ -50,13 +50,15 @@ rawake awake_src awake_n 1k
 xpd_gate pd awake_n 0 0 vdd vdd pd_slice sky130_fd_sc_hd__and2_1
 
 * ---- scene: base light 1.0 to 4.0 pA a 1 ms frame over the columns -------------------
-* In R4 every column but the victim, 14, is 6 pA brighter (120 to 150 mV of COL).
+* In R4 every column but the victim, 14, is brighter by 7.5 pA at column 0 down to
+* 6.0 pA at column 15, so that each moves 100 mV or more of COL at ss_cold and
+* the brightest stays inside VOUT's range at every corner.
 .param ib0={1.0p*kf} ib1={1.2p*kf} ib2={1.4p*kf} ib3={1.6p*kf} ib4={1.8p*kf} ib5={2.0p*kf}
 .param ib6={2.2p*kf} ib7={2.4p*kf} ib8={2.6p*kf} ib9={2.8p*kf} ib10={3.0p*kf} ib11={3.2p*kf}
 .param ib12={3.4p*kf} ib13={3.6p*kf} ib14={3.8p*kf} ib15={4.0p*kf}
-.param is0={6p*kf} is1={6p*kf} is2={6p*kf} is3={6p*kf} is4={6p*kf} is5={6p*kf}
-.param is6={6p*kf} is7={6p*kf} is8={6p*kf} is9={6p*kf} is10={6p*kf} is11={6p*kf}
-.param is12={6p*kf} is13={6p*kf} is14={0p*kf} is15={6p*kf}
+.param is0={7.5p*kf} is1={7.4p*kf} is2={7.3p*kf} is3={7.2p*kf} is4={7.1p*kf} is5={7.0p*kf}
+.param is6={6.9p*kf} is7={6.8p*kf} is8={6.7p*kf} is9={6.6p*kf} is10={6.5p*kf} is11={6.4p*kf}
+.param is12={6.3p*kf} is13={6.2p*kf} is14={0p*kf} is15={6.0p*kf}
 ilight0  pdn0  0 pwl(0 0 {tpower} {ib0} {tmove} {ib0} {tmove+0.1u} {ib0+is0})
 ilight1  pdn1  0 pwl(0 0 {tpower} {ib1} {tmove} {ib1} {tmove+0.1u} {ib1+is1})
 ilight2  pdn2  0 pwl(0 0 {tpower} {ib2} {tmove} {ib2} {tmove+0.1u} {ib2+is2})

@@ -8,6 +8,7 @@ slice_row: row read of the slice, columns 13 to 15 whole
 * their window on the threshold lines (readout_lump.spice). Scene, reads and
 * checks are in slice_harness.spice.
 .option gmin=1e-16
+.option klu
 .include ../spice/slice.spice
 .include readout_lump.spice
 
