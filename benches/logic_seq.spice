@@ -409,41 +409,41 @@ let expected = vector(19)
 let measured[0] = sel_on_ns
 let expected[0] = 0
 let measured[1] = normal_rst_b_fall_ns
-let expected[1] = 40
+let expected[1] = 340
 let measured[2] = normal_rst_b_rise_ns
-let expected[2] = 160
+let expected[2] = 460
 let measured[3] = s1_rise_ns
-let expected[3] = 200
+let expected[3] = 500
 let measured[4] = az_rise_ns
-let expected[4] = 300
+let expected[4] = 600
 let measured[5] = s1_fall_ns
-let expected[5] = 560
+let expected[5] = 860
 let measured[6] = tx_rise_ns
-let expected[6] = 800
+let expected[6] = 1100
 let measured[7] = tx_fall_ns
-let expected[7] = 960
+let expected[7] = 1260
 let measured[8] = s2_rise_ns
-let expected[8] = 960
+let expected[8] = 1260
 let measured[9] = s2_fall_ns
-let expected[9] = 1280
+let expected[9] = 1580
 let measured[10] = az_fall_ns
-let expected[10] = 1280
+let expected[10] = 1580
 let measured[11] = amp_rise_ns
-let expected[11] = 1300
+let expected[11] = 1600
 let measured[12] = amp_fall_ns
-let expected[12] = 1660
+let expected[12] = 1960
 let measured[13] = pd_rise_ns
-let expected[13] = 1680
+let expected[13] = 1980
 let measured[14] = sel_off_ns
-let expected[14] = 1680
+let expected[14] = 1980
 let measured[15] = diff_rst_b_fall_ns
-let expected[15] = 580
+let expected[15] = 880
 let measured[16] = diff_rst_b_rise_ns
-let expected[16] = 680
+let expected[16] = 980
 let measured[17] = cmp_rise_ns
-let expected[17] = 1600
+let expected[17] = 1900
 let measured[18] = cmp_fall_ns
-let expected[18] = 1680
+let expected[18] = 1980
 let timing_errors = length(measured)*mean(abs(measured - expected) gt 0.5)
 if timing_errors gt 0
   echo "edge times off the table (ns, measured then expected):"

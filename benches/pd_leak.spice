@@ -22,7 +22,7 @@ pd_leak: supply current in power-down after a read
 .param tstop={t0 + tframe + 106u}
 
 * ---- sequencer inputs: two pulses each ---------------------------------------------------
-vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe} 2)
+vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 3u {tframe} 2)
 vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe} 2)
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe} 2)

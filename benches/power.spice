@@ -19,7 +19,7 @@ power: column supply power over a difference read
 .param tstop={t0 + 2*tframe + 2.6u}
 
 * ---- sequencer inputs: every read requested in difference mode --------------------------
-vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
+vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 3u {tframe})
 vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
@@ -51,7 +51,7 @@ meas tran ts2 when v(s2)=$&vh fall=2
 if ts2 < 0
   let nfail = nfail + 1
 else
-  let tsearch = ts2 - 1.5u
+  let tsearch = ts2 - 1.9u
   meas tran tpd when v(pd)=$&vh fall=1 td=$&tsearch
   meas tran tpd_end when v(pd)=$&vh rise=1 td=$&ts2
   meas tran tmode find v(mode) at=$&ts2

@@ -36,7 +36,7 @@
 .param tstop={t0 + 4*tframe + 2.6u}
 
 * ---- sequencer inputs ----------------------------------------------------------------
-vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
+vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 3u {tframe})
 vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
@@ -45,7 +45,7 @@ vmode    mode_src    0 pwl(0 0 {t0+3.5*tframe} 0 {t0+3.5*tframe+2n} {vdd})
 
 * ---- awake hold: PD stays low from inside R2 to the end of R3 ------------------------
 vawake awake_src 0 pwl(0 {vdd} {t0+2*tframe+1u} {vdd} {t0+2*tframe+1.002u} 0
-+                      {t0+3*tframe+2u} 0 {t0+3*tframe+2.002u} {vdd})
++                      {t0+3*tframe+2.5u} 0 {t0+3*tframe+2.502u} {vdd})
 rawake awake_src awake_n 1k
 xpd_gate pd awake_n 0 0 vdd vdd pd_slice sky130_fd_sc_hd__and2_1
 

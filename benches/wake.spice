@@ -13,7 +13,7 @@ wake: CDS output settling from power-down release
 *   R2    normal  settle_us: last time after PD release at which the CDS
 *                 output of xcol is more than 1 mV from the awake value
 * The awake value is VOUT of xcola at the read's sampling marker, the fall of
-* AMP (1.66 us). The window ends there; normal reads clock no comparator, so
+* AMP (1.96 us). The window ends there; normal reads clock no comparator, so
 * no kickback falls inside it.
 .option gmin=1e-16
 .include column_harness.spice
@@ -24,7 +24,7 @@ wake: CDS output settling from power-down release
 .param tstop={t0 + 2*tframe + 2.6u}
 
 * ---- sequencer inputs ----------------------------------------------------------------
-vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
+vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 3u {tframe})
 vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
@@ -77,7 +77,7 @@ meas tran tamp when v(amp)=$&vh fall=2
 if ts2 < 0 | tamp < 0
   let nfail = nfail + 1
 else
-  let tsearch = ts2 - 1.5u
+  let tsearch = ts2 - 1.9u
   meas tran tpd when v(pd)=$&vh fall=1 td=$&tsearch
   if tpd < 0 | tpd > ts2
     let nfail = nfail + 1

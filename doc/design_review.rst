@@ -108,3 +108,93 @@ section 1.
        the frame interval
      - sequencer restart test: 10 ms hold with the clock running, restart
        after a stopped clock
+
+2. Review of the slice plan
+===========================
+
+The plan of the sixteen-column slice was reviewed twice against the built
+cells, with short decks of them. The table below keeps each fault, its
+severity, the fix in the design and the run that covers it. The figures of the
+runs are in the design-review table, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-10
+     - one col_bias recharging sixteen columns' bias gates (VBP about
+       6,300 um^2 of gate) from 8 uA is far from its value 1.6 us after
+       release, so every read of a powered-down slice fails
+     - high
+     - a col_bias in each column, fed by a PMOS tap (3/3) on one gate line
+       VBR; bias_ref sets VBR from the bench's 2 uA and holds it on its gates
+       and a 1 pF MIM through power-down, so the taps give their current at
+       the wake
+     - slice_bias at ss_cold and ff_hot (12 ms power-down); slice_row's
+       slice_wake at three corners
+   * - R4-11
+     - sixteen full columns cost about 190 single-column reads, far past
+       CI's time
+     - high
+     - slice_row in CI with columns 13 to 15 whole and the window of columns
+       0 to 12 lumped on the threshold lines; sixteen whole columns, the FPN
+       and the clock sweep as make targets with recorded results
+     - slice_row (CI, three corners); make slice-full, slice-fpn
+   * - R4-12
+     - the noise goal is met only by larger Cs and Cf together with a
+       lower-noise OTA, judged at ff_hot
+     - medium
+     - both levers taken at the previous step; the bias taps added here are
+       counted in cds_noise
+     - cds_noise at three corners (CI)
+   * - R4-13
+     - with sixteen pixels on RST_B the old ramp reaches 0.27 V at TX at
+       ss_cold, so the reset is still on when the charge moves
+     - high
+     - S1 ends at 0.56 us and the difference-mode reset is 0.58-0.68 us, 120
+       ns before TX; the starve is a W/L = 1.4/20 um PMOS with no ramp MIM
+     - row_line at three corners and at ss, 70 C: RST_B at TX against the
+       reset PMOS's working level
+   * - R5-1
+     - a starve sized for sixteen pixels steps RST_B on a single column's one
+       pixel and kicks FD by 116 mV at ff_hot
+     - high
+     - the single column carries row_load, the other fifteen pixels' gates
+       and their fifteen pitches of metal, so column and slice ramp alike
+     - row_line: the FD kick in the column and in the slice at three corners;
+       pixel_hold prints its kick and RST_B at TX
+   * - R5-2
+     - the lumping check compared a mismatched slice_full victim with a
+       nominal slice_row one (S/H pair sigma 2.13 mV)
+     - medium
+     - slice_full runs at nominal and is compared with slice_row; the FPN
+       comes from slice_fpn under fixed mismatch seeds
+     - make slice-full against slice_row; make slice-fpn
+   * - R5-3
+     - an awake twin of three full columns would double the slice bench
+     - medium
+     - the awake reference is a later read of the same light in the same
+       deck, with the slice's PD held low by the bench from inside the woken
+       read to the end of the reference read
+     - slice_row's settle_us
+   * - R5-4
+     - two moving neighbours out of fifteen hide the shared lines' worst case
+     - medium
+     - the lumped columns keep their pixel, sink, S/H and differencing stage
+       with their own light, and every column but the victim moves by
+       100 mV or more in the difference read; layout coupling between
+       columns rests on the tile's crosstalk row
+     - slice_row: change_mv of every column, the victim's difference, the
+       threshold move at the decision
+   * - R5-5
+     - the plan misquoted the ramp that it replaced
+     - low
+     - the plan's sentence corrected; the starve sized for the lowest ff_hot
+       kick that still reaches the working level at TX at ss_cold and at ss,
+       70 C
+     - row_line

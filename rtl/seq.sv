@@ -2,8 +2,11 @@
 // seq.sv: row-read sequencer of the column
 // =============================================================================
 //
-// One row read runs 84 ticks of the 50 MHz clock from power-down release and
-// then returns to power-down. Every control is a register, so each edge lands
+// One row read runs 99 ticks of the 50 MHz clock from power-down release and
+// then returns to power-down. The first 15 ticks only wake the column: the
+// row is selected and the biases settle before the reset and the first
+// sample, since a reset released while the column sink is still waking leaves
+// FD and the first sample off by up to 1 mV at ss_cold. Every control is a register, so each edge lands
 // exactly on a clock edge.
 //
 // Flush and mask rule. After rst_n or a restart pulse every read is a flush
@@ -41,24 +44,24 @@ module seq (
     // -------------------------------------------------------------------------
     // Row timing in ticks of 20 ns from power-down release
     // -------------------------------------------------------------------------
-    localparam logic [6:0] RESET_ON        = 7'd2;   // 0.04 us
-    localparam logic [6:0] RESET_OFF       = 7'd8;   // 0.16 us
-    localparam logic [6:0] S1_ON           = 7'd10;  // 0.20 us
-    localparam logic [6:0] AZ_ON           = 7'd15;  // 0.30 us
-    localparam logic [6:0] S1_OFF          = 7'd28;  // 0.56 us
-    localparam logic [6:0] DIFF_RESET_ON   = 7'd29;  // 0.58 us
-    localparam logic [6:0] DIFF_RESET_OFF  = 7'd34;  // 0.68 us
-    localparam logic [6:0] TX_ON           = 7'd40;  // 0.80 us
-    localparam logic [6:0] TX_OFF          = 7'd48;  // 0.96 us
-    localparam logic [6:0] S2_ON           = 7'd48;  // 0.96 us
-    localparam logic [6:0] FLUSH_RESET_OFF = 7'd52;  // 1.04 us
-    localparam logic [6:0] S2_OFF          = 7'd64;  // 1.28 us
-    localparam logic [6:0] AZ_OFF          = 7'd64;  // 1.28 us
-    localparam logic [6:0] AMP_ON          = 7'd65;  // 1.30 us
-    localparam logic [6:0] CMP_ON          = 7'd80;  // 1.60 us
-    localparam logic [6:0] CMP_OFF         = 7'd84;  // 1.68 us, with PD
-    localparam logic [6:0] AMP_OFF         = 7'd83;  // 1.66 us
-    localparam logic [6:0] LAST_TICK       = 7'd83;  // power-down at 1.68 us
+    localparam logic [6:0] RESET_ON        = 7'd17;  // 0.34 us
+    localparam logic [6:0] RESET_OFF       = 7'd23;  // 0.46 us
+    localparam logic [6:0] S1_ON           = 7'd25;  // 0.50 us
+    localparam logic [6:0] AZ_ON           = 7'd30;  // 0.60 us
+    localparam logic [6:0] S1_OFF          = 7'd43;  // 0.86 us
+    localparam logic [6:0] DIFF_RESET_ON   = 7'd44;  // 0.88 us
+    localparam logic [6:0] DIFF_RESET_OFF  = 7'd49;  // 0.98 us
+    localparam logic [6:0] TX_ON           = 7'd55;  // 1.10 us
+    localparam logic [6:0] TX_OFF          = 7'd63;  // 1.26 us
+    localparam logic [6:0] S2_ON           = 7'd63;  // 1.26 us
+    localparam logic [6:0] FLUSH_RESET_OFF = 7'd67;  // 1.34 us
+    localparam logic [6:0] S2_OFF          = 7'd79;  // 1.58 us
+    localparam logic [6:0] AZ_OFF          = 7'd79;  // 1.58 us
+    localparam logic [6:0] AMP_ON          = 7'd80;  // 1.60 us
+    localparam logic [6:0] CMP_ON          = 7'd95;  // 1.90 us
+    localparam logic [6:0] CMP_OFF         = 7'd99;  // 1.98 us, with PD
+    localparam logic [6:0] AMP_OFF         = 7'd98;  // 1.96 us
+    localparam logic [6:0] LAST_TICK       = 7'd98;  // power-down at 1.98 us
 
     // Frames seen since the restart: 0-1 flush, 2-3 masked, 4 sampled
     localparam logic [2:0] FIRST_READ_FRAME   = 3'd2;

@@ -25,7 +25,7 @@ model_gain: short read of the transistor column, a static difference read and fo
 
 * ---- sequencer inputs ----------------------------------------------------------------
 * MODE is requested half a frame ahead of R3 and dropped half a frame after it.
-vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 2.4u {tframe})
+vclk_en  clk_en_src  0 pulse(0 {vdd} {t0-200n} 2n 2n 3u {tframe})
 vrst_n   rst_n_src   0 pwl(0 0 {tpower} 0 {tpower+2n} {vdd})
 vstart   start_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})
 vframe   frame_src   0 pulse(0 {vdd} {t0} 2n 2n 40n {tframe})

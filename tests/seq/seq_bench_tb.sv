@@ -28,27 +28,27 @@ module seq_bench_tb;
     // -------------------------------------------------------------------------
     // Row timing from power-down release (on tick, off tick)
     // -------------------------------------------------------------------------
-    localparam int RESET_ON        = at_us(0.04);
-    localparam int RESET_OFF       = at_us(0.16);
-    localparam int DIFF_RESET_ON   = at_us(0.58);
-    localparam int DIFF_RESET_OFF  = at_us(0.68);
-    localparam int S1_ON           = at_us(0.20);
-    localparam int S1_OFF          = at_us(0.56);
-    localparam int TX_ON           = at_us(0.80);
-    localparam int TX_OFF          = at_us(0.96);
-    localparam int S2_ON           = at_us(0.96);
-    localparam int S2_OFF          = at_us(1.28);
-    localparam int AZ_ON           = at_us(0.30);
-    localparam int AZ_OFF          = at_us(1.28);
-    localparam int AMP_ON          = at_us(1.30);
-    localparam int AMP_OFF         = at_us(1.66);
-    localparam int CMP_ON          = at_us(1.60);
-    localparam int CMP_OFF         = at_us(1.68);
-    localparam int READ_TICKS      = at_us(1.68);
+    localparam int RESET_ON        = at_us(0.34);
+    localparam int RESET_OFF       = at_us(0.46);
+    localparam int DIFF_RESET_ON   = at_us(0.88);
+    localparam int DIFF_RESET_OFF  = at_us(0.98);
+    localparam int S1_ON           = at_us(0.50);
+    localparam int S1_OFF          = at_us(0.86);
+    localparam int TX_ON           = at_us(1.10);
+    localparam int TX_OFF          = at_us(1.26);
+    localparam int S2_ON           = at_us(1.26);
+    localparam int S2_OFF          = at_us(1.58);
+    localparam int AZ_ON           = at_us(0.60);
+    localparam int AZ_OFF          = at_us(1.58);
+    localparam int AMP_ON          = at_us(1.60);
+    localparam int AMP_OFF         = at_us(1.96);
+    localparam int CMP_ON          = at_us(1.90);
+    localparam int CMP_OFF         = at_us(1.98);
+    localparam int READ_TICKS      = at_us(1.98);
 
     // Flush rows hold FD and the photodiode at reset across TX and release
     // the reset 80 ns after TX falls.
-    localparam int FLUSH_RESET_OFF = at_us(1.04);
+    localparam int FLUSH_RESET_OFF = at_us(1.34);
 
     // Frames begun since a restart before reads are used and sampled
     localparam int FIRST_READ_FRAME   = 2;

@@ -6,7 +6,7 @@
 
 module seq_reset_tb;
 
-    localparam int READ_TICKS = 84;
+    localparam int READ_TICKS = 99;
 
     // Every input starts unknown, as at power-up
     logic        clk, rst_n, start, mode, restart, frame;

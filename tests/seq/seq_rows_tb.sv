@@ -36,7 +36,7 @@ module seq_rows_tb;
     // -------------------------------------------------------------------------
     localparam int ROWS       = 128;
     localparam int SLOT       = 390;        // clocks per row, 7.8 us
-    localparam int FLAG_HOLD  = 90;         // clocks of FLAG high per read
+    localparam int FLAG_HOLD  = 105;        // clocks of FLAG high per read
     localparam int TRACE_MAX  = 120;        // longest legal read window
     localparam int GAP_CLOCKS = 500_000;    // 10 ms hold, clock running
     localparam int STOP_NS    = 2_000_000;  // 2 ms with the clock parked
