@@ -36,9 +36,9 @@ vrestart restart_src 0 0
 vmode    mode_src    0 {vdd}
 
 * ---- calibration: ideal bench sample-and-holds of the fresh signal of R1 and R2 ----------------
-* Each tracks COL through 1 S into 1 nF over the last 60 ns of S2 (read time 1.22-1.28 us).
-vw1 w1 0 pwl(0 0 {t0+1*tframe+1.22u} 0 {t0+1*tframe+1.221u} 1 {t0+1*tframe+1.28u} 1 {t0+1*tframe+1.281u} 0)
-vw2 w2 0 pwl(0 0 {t0+2*tframe+1.22u} 0 {t0+2*tframe+1.221u} 1 {t0+2*tframe+1.28u} 1 {t0+2*tframe+1.281u} 0)
+* Each tracks COL through 1 S into 1 nF over the last 60 ns of S2 (read time 1.52-1.58 us).
+vw1 w1 0 pwl(0 0 {t0+1*tframe+1.52u} 0 {t0+1*tframe+1.521u} 1 {t0+1*tframe+1.58u} 1 {t0+1*tframe+1.581u} 0)
+vw2 w2 0 pwl(0 0 {t0+2*tframe+1.52u} 0 {t0+2*tframe+1.521u} 1 {t0+2*tframe+1.58u} 1 {t0+2*tframe+1.581u} 0)
 bsh1 sh1 0 i = v(w1)*(v(sh1) - v(col))
 bsh2 sh2 0 i = v(w2)*(v(sh2) - v(col))
 csh1 sh1 0 1n

@@ -15,19 +15,22 @@ and the longest frame interval over long frame records. The datasheet is `doc/da
 
 ## 1. Block diagram
 
-The blocks below are connected as in `spice/column.spice`.
+The blocks below are connected as in `spice/column.spice`. Everything under one pixel column (pixel, column
+line, sink, bias branch, S/H, differencing stage, window and their control buffers) is the cell column_unit. The
+single column adds its own row driver, bias_ref and row_load, the load that the other fifteen pixels of a slice
+row put on the row lines, so that every column bench sees the slice's RST_B ramp.
 
 ```
- IBIAS ─► bias_ref ─ VBR ─► tap ─► col_bias ─ VBN VBNC VBP VBPC ───────────┬──────────────┬──────────┐
-                                                                           │              │          │
- bench light I_ph ─► pixel (4T) ─ COL ─┬─ rows_load (127 off rows, wire C)  │              │          │
-   (n+ photodiode) TX RST_B SEL        ├─ col_sink (cascoded NMOS, 4 uA) ───┘              │          │
-        ▲                              └─► sh: TG ─ C1 ─ PMOS follower ─► OUT1 ─┐           │          │
-     row_drv                               S1  TG ─ C2 ─ PMOS follower ─► OUT2 ─┴► sc_diff (Cs=2Cf, OTA) ─► VOUT
+ IBIAS ─► bias_ref ── VBR (held through PD) ─► tap ─► col_bias ── VBN VBNC VBP VBPC (PD turns them off) ─┐
+                                                                                                      │
+ bench light I_ph ─► pixel (4T) ─ COL ─┬─ rows_load (127 off rows, wire C)                             │
+   (n+ photodiode) TX RST_B SEL        ├─ col_sink (cascoded NMOS, 4 uA) ◄─────────────────────────────┤
+        ▲                              └─► sh: TG ─ C1 ─ PMOS follower ─► OUT1 ─┐                      │
+  row_drv + row_load                       S1  TG ─ C2 ─ PMOS follower ─► OUT2 ─┴► sc_diff (Cs=2Cf, OTA) ─► VOUT
         ▲                                  S2                         AZ AMP MODE  VCM VREF_CDS VREF_DIF │
  rtl/seq.sv (d_cosim) ─► kit buffers ─► PD SEL TX RST_B S1 S2 AZ AMP CMP MODE       window: 2 StrongARM ─► FLAG
         ▲                                                                           VTH_HI, VTH_LO        │
-        └───────────────────────────────── FLAG ◄─────────────────────────────────────────────────────────┘
+        └────────────────────────── flag[15:0] ─► moved[15:0], wake ◄────────────────────────────────────┘
 ```
 
 Each column's col_bias takes its 2 uA from its own PMOS tap on the gate line VBR, which bias_ref sets from the
@@ -37,6 +40,23 @@ so that the taps carry their current as soon as a column wakes; one bias_ref ser
 The differencing stage gives VOUT = VREF + 2 (V(OUT1) - V(OUT2)). In normal mode VREF is VREF_CDS (0.45 V) and
 VOUT rises with light. In difference mode VREF is VREF_DIF (0.8 V), and the window flags motion when the
 difference passes +-35 mV at the column line (thresholds VREF_DIF +- 35 mV x 1.967).
+
+Sixteen columns side by side form a slice (`spice/slice.spice`): sixteen column_unit cells on one row driver, one
+bias_ref, one set of references and thresholds, and one sequencer. The shared parts sit at the left edge of the
+array and drive lines that run over the sixteen pitches (205 um).
+
+```
+ sequencer ─► SEL TX RST_B ─► row_drv ─► row lines over 16 pixels ─────────────────────────────────┐
+           ─► S1 S2 AZ AMP CMP MODE PD ─► kit buffer in each column ────────────────────────────┐  │
+ IBIAS ─► bias_ref ─► VBR ─► tap in each column                                                  │  │
+ VCM VREF_CDS VREF_DIF VTH_HI VTH_LO ─ 1 kOhm ─┬─ one MIM each ─► every column                    │  │
+                                               │                                                 ▼  ▼
+                                   column_unit 0   column_unit 1   ...   column_unit 15  (FLAG 0..15 ─► flag[15:0])
+```
+
+The sequencer reports which columns moved (moved[15:0], after the flush and mask rule) and their OR (wake). Each
+read begins with 15 ticks (0.30 us) in which the row is selected and the biases settle, so that a read woken from
+power-down matches a read of an awake slice.
 
 ## 2. Results
 
@@ -124,7 +144,7 @@ Two commands do everything on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make` | builds the leaf netlists and the co-simulation library, then runs one row read in both modes at tt and prints the CDS value (`cds_mv`), the static and moving differences (`diff_*_mv`) and the motion flags (`flag_*`) |
-| `make test` | the test command: builds everything from source (netlists, layouts, co-simulation library), runs `signoff run` on each configuration in `signoff/` (column, pixel, sh), prints `signoff/pending` and runs the pytest suite |
+| `make test` | the test command: builds everything from source (netlists, layouts, co-simulation library, the Python environment), runs `signoff run` on each configuration in `signoff/` (column, pixel, sh, slice, tile), prints `signoff/pending` and runs the pytest suite |
 
 `.ci/run` installs what CI uses and calls `make test`. Runs outside CI are make targets whose figures are
 recorded in `doc/review.md` or `doc/datasheet.md`:
@@ -138,6 +158,9 @@ recorded in `doc/review.md` or `doc/datasheet.md`:
 | `make records` | the model's long records (fixed-pattern noise, detection probability, hold error) into `build/records/` |
 | `make plots` | the datasheet's plots in `doc/`, from the last `signoff run` and the records (needs matplotlib 3.11.2) |
 | `make flow` | the sequencer's OpenROAD flow alone, in `build/flow/seq` |
+| `make slice-full` | the slice_row scene on all sixteen columns whole, at the three corners, in `build/slice/` |
+| `make slice-fpn` | the sixteen whole columns at tt under fixed mismatch seeds (`FPN_SAMPLES`, default 4): column FPN at two light levels |
+| `make clock-sweep` | the row bench with the sequencer's clock at 40, 45, 50, 55 and 60 MHz at the three corners, in `build/clock/` |
 
 ## 4. Tools
 
@@ -148,19 +171,21 @@ writes no check of its own for what `signoff` checks.
 
 Also used: ngspice 45 (with d_cosim), xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts (under `$FLOW_HOME`) and Yosys, GNU make, Python 3 with numpy, scipy and pytest (matplotlib
-for the plots), and the sky130A kit under `$PDK_ROOT`.
+for the plots), and the sky130A kit under `$PDK_ROOT`. `make` installs the pinned Python packages
+(`requirements.txt`) into a virtual environment under `build/venv`, since a distribution's own Python refuses
+`pip install` outside one, and every recipe runs the model and the tests from it.
 
 ## 5. Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: pixel, row_drv, row_load, col_sink, col_bias, bias_ref, rows_load, sh, ota, tgate, strongarm (schematic and symbol) |
-| `spice/` | SPICE above the leaves: sc_diff, window, column, and tile (the LVS schematic of sixteen drawn columns) |
+| `spice/` | SPICE above the leaves: sc_diff, window, column (column_unit, and the single column), slice (sixteen column_unit cells on the shared parts), and tile (the LVS schematic of sixteen drawn columns) |
 | `rtl/` | seq.sv (sequencer), seq_cosim.v (d_cosim top), rtl.mk |
 | `layout/` | pixel.tcl and sh.tcl (Magic), tile.tcl (sixteen columns placed from them), picture.py and the pictures |
-| `benches/` | one ngspice deck per bench, the bench harnesses (column and tile), the photodiode's light current, `post/` measurement scripts, `review/` scripts, `model/` the model's block decks |
+| `benches/` | one ngspice deck per bench, the bench harnesses (read_harness shared by the column and the slice, column, slice and tile), the slice's lumped readout (readout_lump), the photodiode's light current, `post/` measurement scripts, `review/` scripts, `model/` the model's block decks |
 | `model/` | column.py (the model), gain.py (the model_gain bench), records.py (long records), params/ (fitted parameters, generated by `make model-params`) |
 | `flow/` | the sequencer's OpenROAD flow: config.mk, constraint.sdc, run.sh |
-| `signoff/` | column.toml, pixel.toml, sh.toml, tile.toml and the locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
+| `signoff/` | column.toml, pixel.toml, sh.toml, slice.toml, tile.toml and the locked limits copies, dev_*.toml (crossings and mismatch, outside CI), pending |
 | `tests/` | pytest of the measurement scripts and the model, `seq/` (restart-rule bench, self-checking bench, reset test), `faults/` (planted faults) |
 | `doc/` | datasheet and its plots (plots.py), design-review record, review table, failures |

@@ -82,45 +82,48 @@ The sequencer (rtl/seq.sv) has the pins below. Its outputs drive the column's co
 
 ### 3.1 Row read
 
-A row read starts when start is high on a clock edge while busy is low, and lasts 84 clock ticks (1.68 us). The
-table below gives each control's window in microseconds from the release of power-down. Normal and difference
+A row read starts when start is high on a clock edge while busy is low, and lasts 99 clock ticks (1.98 us). The
+table below gives each control's window in microseconds from the release of power-down. The first 15 ticks
+(0.30 us) wake the column with the row selected, so that the column sink has settled before FD is reset and
+sampled. Normal and difference
 reads differ only in the reset's place: before the first sample in normal mode, between the two samples in
 difference mode. TX falls at the same time in both modes.
 
 | phase | normal (CDS) | difference |
 |---|---|---|
-| PD low, SEL high | 0 to 1.68 | 0 to 1.68 |
-| RST_B low (FD reset, ramped rise) | 0.04 to 0.16 | 0.58 to 0.68 |
-| S1: C1 tracks COL | 0.20 to 0.56 (reset level) | 0.20 to 0.56 (old FD value) |
-| TX high | 0.80 to 0.96 | 0.80 to 0.96 |
-| S2: C2 tracks COL | 0.96 to 1.28 (signal) | 0.96 to 1.28 (new signal) |
-| AZ: Cs on OUT1, OTA in unity feedback | 0.30 to 1.28 | 0.30 to 1.28 |
-| AMP: Cs on OUT2, Cf in feedback | 1.30 to 1.66 | 1.30 to 1.66 |
-| CMP | - | 1.60 to 1.68 |
+| PD low, SEL high | 0 to 1.98 | 0 to 1.98 |
+| RST_B low (FD reset, ramped rise) | 0.34 to 0.46 | 0.88 to 0.98 |
+| S1: C1 tracks COL | 0.50 to 0.86 (reset level) | 0.50 to 0.86 (old FD value) |
+| TX high | 1.10 to 1.26 | 1.10 to 1.26 |
+| S2: C2 tracks COL | 1.26 to 1.58 (signal) | 1.26 to 1.58 (new signal) |
+| AZ: Cs on OUT1, OTA in unity feedback | 0.60 to 1.58 | 0.60 to 1.58 |
+| AMP: Cs on OUT2, Cf in feedback | 1.60 to 1.96 | 1.60 to 1.96 |
+| CMP | - | 1.90 to 1.98 |
 
 One character below is one 20 ns clock tick.
 
 ```
-PD             ‾‾‾‾____________________________________________________________________________________‾‾‾‾
-SEL            ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____
-RST_B normal   ‾‾‾‾‾‾______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-RST_B diff     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-S1             ______________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________________________________________________________
-TX             ____________________________________________‾‾‾‾‾‾‾‾______________________________________
-S2             ____________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
-AZ             ___________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______________________
-AMP            _____________________________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾___
-CMP diff       ____________________________________________________________________________________‾‾‾‾__
-                   |                   |                   |                   |                       |
-                   0                   0.4                 0.8                 1.2                     1.68 us
+PD             ‾‾‾‾___________________________________________________________________________________________________‾‾‾‾
+SEL            ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____
+RST_B normal   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾______‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+RST_B diff     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+S1             _____________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____________________________________________________________
+TX             ___________________________________________________________‾‾‾‾‾‾‾‾________________________________________
+S2             ___________________________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________________
+AZ             __________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾________________________
+AMP            ____________________________________________________________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾_____
+CMP diff       ___________________________________________________________________________________________________‾‾‾‾____
+                   |                        |                        |                        |                       |
+                   0                        0.5                      1.0                      1.5                     1.98 us
 ```
 
-S2 and AZ open together at 1.28 us, the OTA's feedback switch first, and AMP closes one tick later, so the
+S2 and AZ open together at 1.58 us, the OTA's feedback switch first, and AMP closes one tick later, so the
 two phases never overlap. CMP fires while AMP is still closed and stays high until PD, one tick after AMP falls,
 so the comparators' sampling switches do not reconnect to VOUT while it is valid. The output is valid from about
-1.45 us (wake settling, section 5) until AMP falls at 1.66 us, and it settles to within 0.1 mV of its final value
+1.75 us (wake settling, section 5) until AMP falls at 1.96 us, and it settles to within 0.1 mV of its final value
 by CMP at every corner (amp_settle: 8, 51 and 20 uV short of final at tt, ss_cold and ff_hot, design-review
-table, section 6).
+table, section 6; that deck times AMP on its own, 0.30 us before CMP as here). The sequencer's clock may run
+from 40 to 60 MHz (section 5).
 
 The output of a normal read is VOUT = VREF_CDS + G (V_reset - V_signal) and rises with light. The output of a
 difference read is VOUT = VREF_DIF + G (V_old - V_new), where V_old is the value that FD held from the previous
@@ -129,8 +132,8 @@ COL to VOUT (about 1.97, section 7).
 
 ### 3.2 Frame timing
 
-A frame of 128 rows is read in 1 ms, so each row has a 7.8 us slot and the column is awake for 1.68 us of it
-(22 %). Every FD therefore holds its value for 1.0 ms between two reads of its row, and that hold is the one the
+A frame of 128 rows is read in 1 ms, so each row has a 7.8 us slot and the column is awake for 1.98 us of it
+(25 %). Every FD therefore holds its value for 1.0 ms between two reads of its row, and that hold is the one the
 difference rows of section 5 are specified at. The clock may be stopped between reads.
 
 ### 3.3 Power-up, restart and motion mask
@@ -146,7 +149,24 @@ restart after any gap longer than one frame.
 
 Between reads PD is high: every bias except VBR goes to its off rail, the reference current's path opens and the
 row is deselected. VBR is held on its capacitance, so the taps deliver their current at the release. The column draws 0.18 to 2.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
-CDS output settles within 1 mV of its awake value in at most 1.50 us, inside the 1.68 us read.
+CDS output settles within 1 mV of its awake value in at most WAKE_MAX us, inside the 1.98 us read.
+
+### 3.5 Sixteen-column slice
+
+Sixteen columns side by side share one row driver per row, one bias_ref, the references and thresholds, the
+control lines and the sequencer (spice/slice.spice). The shared parts sit at the array's left edge, and every line
+that they drive runs over the sixteen pitches (205 um). The table below gives each shared part.
+
+| shared part | design |
+|---|---|
+| row driver | one row_drv drives SEL, TX and RST_B of the row's sixteen pixels; RST_B rises through a W/L = 1.4/20 um starve PMOS with no ramp capacitor, so its ramp is set by the sixteen pixels' own load. The single column carries row_load, the other fifteen pixels' gates and fifteen pitches of metal, so it ramps alike |
+| bias | one bias_ref sets the gate line VBR from IBIAS; each column's 3/3 PMOS tap on VBR feeds that column's col_bias. VBR is held on its gates and a 1 pF MIM through power-down |
+| references | VCM, VREF_CDS, VREF_DIF, VTH_HI and VTH_LO each come in through 1 kOhm and are decoupled once per slice by a 20 x 20 um MIM (about 0.8 pF), besides each window's own 1 pF on both thresholds |
+| controls | S1, S2, AZ, AMP, CMP, MODE and PD run from the sequencer to a kit buffer in each column |
+| sequencer | flag[15:0] from the sixteen windows; moved[15:0] and wake after the flush and mask rule |
+
+The slice's pins are the column's, with PDN, VOUT, FLAG and COL once for each column (PDN0 to PDN15 and so on).
+The slice's figures are in section 5.
 
 ## 4. Changes from the photogate original
 

@@ -359,3 +359,16 @@ and on release that charge lands on RST_B as a step: the kick at ff_hot rose to 
 device, L = 20 um (the kit's longest bin; L = 22 um has no model). Its channel charge still starts the ramp fast and
 its top is slow, so at equal RST_B at TX at ss_cold it kicks about 2 mV less at ff_hot than L = 11 um (20.9 against
 22.8 mV at 1.22 V).
+
+## 49. A woken slice read came out 2 mV from an awake one at ss_cold (col_bias, seq)
+In slice_row the CDS output of a read woken from power-down, against the same light read with the slice held
+awake, was 1.97 to 2.19 mV low at ss_cold (0.63 to 0.71 mV at tt, 0.47 to 0.55 mV at ff_hot), so slice_wake had
+no figure there. FD after the normal-mode reset sat 2.5 mV higher in the woken read and the column line was
+still moving when S1 ended: the column sink wakes with col_bias, and the reset was released 0.16 us after PD
+while the sink settled over 0.4 us. With col_bias kept on through power-down (a test copy) the two reads agreed
+within 0.21 to 0.28 mV, the share of the photodiode's lag between two successive reads. A col_bias run at
+4 uA from a 6/3 tap, meant to wake it twice as fast, made it worse (2.62 to 2.92 mV at ss_cold). Fix: the
+sequencer wakes the column for 15 ticks (0.30 us) with the row selected before the reset, so the read lasts
+1.98 us. The woken read is now 0.19 to 0.28 mV from the awake one at ss_cold (slice_row, a copy with the
+debug probes) and settles in 1.75 us. The single column's wake bench had shown its woken read within 3 uV of
+its awake twin at ss_cold before the fix, so it did not see this.

@@ -219,7 +219,8 @@ were not run.
 
 The review of the drawn core, the model and the logic found thirteen faults. The table gives, for each, the test
 or run that shows it now. Runs marked "CI run" are rows of one `signoff run` of the configuration named, made on
-this machine on the present circuits; R4-7 to R4-11 and R4-13 are still open and stand in signoff/pending.
+this machine on the circuits of that release; R4-7 to R4-9 are still open and stand in signoff/pending, and R4-10,
+R4-11 and R4-13 are closed by the slice (section 8).
 
 | id | test or run | figure | run | status |
 |---|---|---|---|---|
@@ -233,7 +234,7 @@ this machine on the present circuits; R4-7 to R4-11 and R4-13 are still open and
 | R4-7 | the model's difference read against diff_static at a 3 ms hold at 70 C | not run | - | open |
 | R4-8 | mismatch sigmas and the noise total read from the runs' own output | the sigmas now come from each corner's parameter file, but model/gain.py still types them in, and the cds_noise total too (updated by hand to this release's figures) | reading | open |
 | R4-9 | a bound on the model's read offset | none yet | - | open |
-| R4-10, R4-11, R4-13 | the sixteen-column slice's wake, CI cost and shared RST_B ramp | not built | - | open with the slice |
+| R4-10, R4-11, R4-13 | the sixteen-column slice's wake, CI cost and shared RST_B ramp | see section 8 | section 8 | met |
 | R4-12 | the frozen term lowered by larger Cs and Cf with a lower excess-noise OTA; VOUT within 0.1 mV of final at CMP; stability | Cs and Cf 2.5 times larger (10 x 25 um units), input pair lvt 80/0.5 at 12 uA, sinks 13/1.5; frozen term 211 / 191 / 236 uV; VOUT -8 / -51 / -20 uV from final at CMP; phase margin 101.7 / 110.0 / 97.5 deg; active power 98.7 uW at tt; three earlier attempts in the failures record, entry 34 | cds_noise, ota_loop, power (CI run); amp_settle (review) | met |
 
 The design review's own form of the frozen term, taken on OUT1 with C1 still tracking, reads 561 / 579 / 590 uV
