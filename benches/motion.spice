@@ -106,7 +106,8 @@ while k <= nsampled
     let vthl = -1
     meas tran vthh find v(vth_hi) when v(vmark)=$&vh fall=$&k
     meas tran vthl find v(vth_lo) when v(vmark)=$&vh fall=$&k
-    if vheld < 0 | vfresh < 0 | vflag < 0 | vout_k < 0 | vthh < 0 | vthl < 0
+    * a low wake can read a few hundred pV below zero, so -1 marks a miss
+    if vheld < 0 | vfresh < 0 | vflag < -0.5 | vout_k < 0 | vthh < 0 | vthl < 0
       let nfail = nfail + 1
     else
       let above_mv = 1000*(vout_k - vthh)

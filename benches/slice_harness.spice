@@ -247,6 +247,10 @@ else
       end
     end
     let got = moved_k gt vh
+    if moved_k < -0.5
+      echo "slice check failed: column $&k's moved bit was not found"
+      let errors = errors + 1
+    end
     if got <> want
       echo "slice check failed: column $&k moved = $&got, expected $&want"
       let errors = errors + 1
