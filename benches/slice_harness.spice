@@ -248,7 +248,7 @@ else
     end
     let got = moved_k gt vh
     if moved_k < -0.5
-      echo "slice check failed: column $&k's moved bit was not found"
+      echo "slice check failed: moved bit of column $&k was not found"
       let errors = errors + 1
     end
     if got <> want

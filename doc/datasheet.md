@@ -259,6 +259,23 @@ The sequencer's rows come from the same run.
 | worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.133 (hold) | flow |
 | routing violations | seq_flow.violations | 0 | 0 | flow |
 
+The slice's rows come from `signoff run signoff/slice.toml` on this machine (slice_row at each corner, SIGNOFF
+PASS). Columns 13 to 15 are whole and columns 0 to 12 keep their pixel, sink, S/H and differencing stage with the
+window lumped on the threshold lines; the pixel and the S/H are their extracted layouts. The wake's reference is a
+later read of the same light with the slice held awake.
+
+| row | figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| row read of the slice in both modes | slice_row.errors (checks) | 0 | 0 | 0 | 0 | extracted core |
+| settling from power-down release to 1 mV, worst full column | slice_row.settle_us (us) | <= 2.0 | 1.753 | 1.749 | 1.756 | extracted core |
+| the victim's difference, both neighbours moving | slice_row victim_diff_mv (mV) | 20 (check) | -0.05 | 0.13 | -0.30 | extracted core |
+| largest threshold move at the decision | slice_row vth_move_mv (mV) | 1 (check) | 0.170 | 0.167 | 0.229 | extracted core |
+
+SLICE_POWER_TEXT
+
+The layout coupling between columns is not in these runs, since each cell is extracted alone; the tile's crosstalk
+row below covers it.
+
 The drawn blocks have configurations of their own, each with one row on that block alone, its DRC (KLayout deck
 and Magic's full rules) and its LVS match. A tile of sixteen columns (section 6) has one too, which holds the
 S/H's locked row on column 7 of the tile and a crosstalk row of the project's own. All three end SIGNOFF PASS

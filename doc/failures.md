@@ -369,6 +369,6 @@ while the sink settled over 0.4 us. With col_bias kept on through power-down (a 
 within 0.21 to 0.28 mV, the share of the photodiode's lag between two successive reads. A col_bias run at
 4 uA from a 6/3 tap, meant to wake it twice as fast, made it worse (2.62 to 2.92 mV at ss_cold). Fix: the
 sequencer wakes the column for 15 ticks (0.30 us) with the row selected before the reset, so the read lasts
-1.98 us. The woken read is now 0.19 to 0.28 mV from the awake one at ss_cold (slice_row, a copy with the
-debug probes) and settles in 1.75 us. The single column's wake bench had shown its woken read within 3 uV of
+1.98 us. The woken read is now 0.20 to 0.30 mV from the awake one at ss_cold, and slice_wake is 1.753 / 1.749 /
+1.756 us at tt / ss_cold / ff_hot (slice_row). The single column's wake bench had shown its woken read within 3 uV of
 its awake twin at ss_cold before the fix, so it did not see this.

@@ -242,3 +242,29 @@ on this release (a variant of the bench with that form, run once at each corner 
 700 uV limit. The bench takes the charge on the
 plates of Cs and Cf, because the switch between OUT1 and Cs carries the loop's noise current, and frozen_tran
 supports that form (section 6).
+
+## 8. The sixteen-column slice (R4-10, R4-11, R4-13, R5-1 to R5-6)
+
+The slice (spice/slice.spice) shares one row driver, one bias_ref, the references and the sequencer among sixteen
+columns. Its row bench, slice_row, runs in CI at the three corners with columns 13 to 15 whole and the windows of
+columns 0 to 12 lumped on the threshold lines (benches/readout_lump.spice). Runs marked "slice run" are the three
+`signoff sim signoff/slice.toml slice_row --corner C` runs made on this machine on this release, whose figures are
+those of the CI run; the row_line and slice_bias figures were taken before the read gained its 15 wake ticks, and
+both benches drive their own timing.
+
+| id | test or run | figure | run | status |
+|---|---|---|---|---|
+| R4-10 | far column's sink current and VBP after a 12 ms power-down, within 1 % of their awake values, at ss_cold; VBR's drift over the 12 ms at ff_hot and 70 C; power-down current of bias_ref and the sixteen branches at 70 C | sink 0.392 us and VBP 0.343 us (0.374 and 0.333 us with an ideal 2 uA source in the tap's place); drift 0 mV at ss_cold, -0.78 mV at ff_hot; 0.010 nA at ss_cold, 0.264 nA at ff_hot | slice_bias ss_cold, ff_hot (review, schematic bias, extracted S/H) | met |
+| R4-10 | slice_wake: the worst full column's CDS output from the PD release to 1 mV of the same light read with the slice held awake | 1.753 / 1.749 / 1.756 us at tt / ss_cold / ff_hot; woken against awake at the sample -0.26 to -0.33, -0.20 to -0.30 and -0.34 to -0.41 mV at VOUT | slice run (extracted pixel and S/H) | met |
+| R4-11 | slice_row's cost in CI, with KLU | 6 to 10 min a corner on a loaded 8-core machine; on the same deck KLU took 5 min 40 s against 9 min 53 s with the default solver, with figures within 37 uV at VOUT and 0.003 us of settle_us (tt, before the wake ticks) | slice run; a KLU copy of the deck (review) | met; KLU kept |
+| R4-13 | RST_B at the rise of TX in the difference read against the reset PMOS's working level (its 10 pA point), sixteen extracted pixels on the line | working level 1.357 / 1.099 / 1.654 V and 1.273 V at ss, 70 C; RST_B 1.812 / 1.439 / 2.069 V and 1.473 V (slice), 1.649 / 1.277 / 1.889 V and 1.314 V (single column with row_load); the old ramp gave 0.56 V at ss_cold | row_line tt, ss_cold, ff_hot and ss at 70 C (review, extracted pixel) | met |
+| R5-1 | FD kick (largest FD - VDD after the reset) in the single column with row_load and in the slice | 18.52 / 18.52, 14.83 / 14.82, 21.29 / 21.27 mV at tt, ss_cold, ff_hot (within 0.02 mV); in pixel_hold 21.1 / 18.0 / 23.5 mV with RST_B at TX 1.61 / 1.28 / 1.88 V | row_line (review); pixel_hold (signoff/pixel.toml) | met, under 25 mV |
+| R5-2 | lumping: the victim's VOUT and settle_us, all sixteen columns whole against slice_row, both at nominal | SLICE_FULL_LUMP | make slice-full | SLICE_FULL_STATUS |
+| R5-3 | the awake reference is a later read of the same light in the same deck, the slice's PD held low by the bench from inside the woken read to the end of the reference read; a read after a flush is kept out of the comparison | the reference read agrees with an awake read one frame earlier within 0.12 mV of CDS at ss_cold, the photodiode's lag between two reads | slice run; a copy with both reads awake (review) | met |
+| R5-4 | the difference read: every column's line moves 100 mV or more but the victim's, flags exactly on the moved full columns, the victim's error, the largest threshold move at the decision | smallest move 174.6 / 129.9 / 208.8 mV, victim's line 0.07 / 0.13 / 0.10 mV; victim's difference -0.05 / +0.13 / -0.30 mV; moved bits exactly 13 and 15; thresholds move 0.170 / 0.167 / 0.229 mV (three latches firing) | slice run | met |
+| R5-5 | the plan's ramp corrected; the starve sized for the lowest ff_hot kick that reaches the working level at ss_cold and at ss, 70 C | W/L = 1.4/20 um, no ramp MIM (failures record, entries 46 to 48) | row_line (review) | met |
+| R5-6 | read benches sample VOUT at CMP (difference) or at the fall of AMP (normal) and the motion result at the PD that ends a read; the row bench at 40, 45, 50, 55 and 60 MHz at the three corners | 0 failed checks in all fifteen runs; VOUT moves from CMP to the fall of AMP by at most 0.010 / 0.017 / 0.024 / 0.035 / 0.068 mV at 40 / 45 / 50 / 55 / 60 MHz over the three corners (ss_cold the worst at 60 MHz), against the bench's 0.1 mV | make clock-sweep (extracted core) | met from 40 to 60 MHz |
+
+SLICE_FULL_TEXT
+
+SLICE_FPN_TEXT
