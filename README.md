@@ -60,7 +60,8 @@ power-down matches a read of an awake slice.
 
 ## 2. Results
 
-The table below gives the figures of one `signoff run signoff/column.toml` on this machine, the run that CI makes.
+The table below gives the figures of one `signoff run signoff/column.toml` on this machine, the run that CI makes
+(`.ci/run` on a clean clone, on this release).
 Every figure comes from transistor-level netlists: the pixel and the S/H are their extracted layouts
 (capacitance only) and every other block is its xschem schematic, marked "extracted core" below. signoff's own
 table calls these rows "met on the schematic", since most blocks are schematics; the pixel and S/H netlists that it
@@ -69,24 +70,24 @@ limits in `signoff/column.limits.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| cds_range | cds_lin.range_mv (mV) | >= 250 | 517 | 404 | 592 | extracted core | met |
-| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.018 | 0.018 | 0.016 | extracted core | met |
-| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 3.1 | 2.4 | 5.2 | extracted core | met |
-| cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise, each sampled term once) | <= 700 | 477 | 482 | 522 | extracted core | met |
+| cds_range | cds_lin.range_mv (mV) | >= 250 | 517 | 407 | 592 | extracted core | met |
+| cds_inl | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.015 | 0.013 | 0.015 | extracted core | met |
+| diff_static | diff_static.err_mv (mV, 1 ms, 70 C) | <= 20 | 2.1 | 1.6 | 3.0 | extracted core | met |
+| cds_noise | cds_noise.vn_uv (uV rms, estimate from .noise, each sampled term once) | <= 700 | 523 | 517 | 582 | extracted core | met |
 | motion_set | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
 | motion_clear | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core | met |
-| wake_settle | wake.settle_us (us) | <= 2.0 | 1.44 | 1.44 | 1.44 | extracted core | met |
-| active_power | power.active_uw (uW) | <= 300 | 98.7 | - | - | extracted core | met |
+| wake_settle | wake.settle_us (us) | <= 2.0 | 1.75 | 1.74 | 1.74 | extracted core | met |
+| active_power | power.active_uw (uW) | <= 300 | 118.9 | - | - | extracted core | met |
 | function_tt, function | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core | met |
 | ota_stability | ota_loop.pm_deg (deg, worse loop) | >= 60 | 101.7 | 110.0 | 97.5 | schematic | met |
 | seq_restart (project row) | seq_restart.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
-| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 7.9 | 3.4 | 14.9 | extracted core | met |
-| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.33 | 0.18 | 2.08 | extracted core | met |
-| model_gain | model_gain.err_pct (%) | <= 2.0 | 0.223 | 0.115 | 0.211 | model against extracted core | met |
+| diff_static_10ms (stretch) | diff_long.err_mv (mV, 10 ms, 70 C) | <= 20 | 8.8 | 3.2 | 16.3 | extracted core | met |
+| pd_current (stretch) | pd_leak.idd_na (nA, 70 C) | <= 20 | 0.42 | 0.21 | 3.09 | extracted core | met |
+| model_gain | model_gain.err_pct (%) | <= 2.0 | 0.183 | 0.108 | 0.244 | model against extracted core | met |
 | seq_bench | seq_bench.failures (checks) | 0 | 0 | - | - | RTL (Icarus) | met |
 | seq_reset | seq_reset.unknown_outputs | 0 | 0 | - | - | RTL (Icarus) | met |
-| seq_slack_slow | seq_flow.slack_slow_ns (ns, 5 % derate) | >= 0 | 0.943 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
-| seq_slack_fast | seq_flow.slack_fast_ns (ns, 5 % derate) | >= 0 | 0.133 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_slack_slow | seq_flow.slack_slow_ns (ns, 5 % derate) | >= 0 | 0.944 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
+| seq_slack_fast | seq_flow.slack_fast_ns (ns, 5 % derate) | >= 0 | 0.132 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
 | seq_route | seq_flow.violations | 0 | 0 | - | - | routed layout (OpenROAD flow, sky130hd) | met |
 
 The sequencer's rows have no process corner: the bench and the reset test run once in Icarus, and the flow
@@ -96,6 +97,27 @@ followers on regular-Vt devices, a follower's n-well tied to VDD in the S/H layo
 frame short, and the differencing stage's two NMOS bias pins swapped in the column, which the model's row
 catches). The tile's configuration catches a fifth, the S/H's tap rows stopping short of the cell edges, in
 its DRC.
+
+The slice has a configuration of its own, `signoff/slice.toml`, of kind models, which includes the locked
+`signoff/slice.limits.toml` and lists the column's leaf cells with the pixel's and the S/H's layouts. Its bench,
+slice_row, wakes the slice from power-down and makes a normal read and a difference read with a different light
+in every column. Columns 13 to 15 are whole, at the far end of the row lines, and column 14 is a static victim
+between two moving neighbours. Columns 0 to 12 keep their pixel, sink, S/H and differencing stage with their own
+light, and lump only their window on the threshold lines. In the difference read every column but the victim
+moves by 129 mV or more of its column line. The wake's reference is a later read of the same light, in the same
+deck, with the slice held awake. The figures below come from that run's extracted core, and it ends SIGNOFF PASS.
+
+| row | figure | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| slice_function_tt, slice_function | slice_row.errors (checks) | 0 | 0 | 0 | 0 | extracted core | met |
+| slice_wake | slice_row.settle_us (us, worst full column) | <= 2.0 | 1.753 | 1.749 | 1.756 | extracted core | met |
+
+All sixteen columns whole (`make slice-full`, outside CI) pass every check of slice_row on every column and agree
+with slice_row's victim within 0.15 mV and 0.001 us, which validates the lumping; that run gives no settle_us,
+since the four dimmest columns' woken reads end 1.0 to 3.3 mV from their awake reads, a miss recorded in
+`doc/review.md`, section 8. Sixteen columns draw about 0.90 mA awake (1.61 mW at tt) and 7 to 23 nA in
+power-down. The sequencer runs from 40 to 60 MHz. The layout coupling between columns is not in the slice's runs,
+since each cell is extracted alone; the tile's crosstalk row below covers it.
 
 The drawn cells have configurations of their own, of kind analog. Each lists its one cell, checks it with the
 kit's KLayout deck and Magic's full rules, matches it in LVS and judges its row on the extracted netlist at the
@@ -107,7 +129,7 @@ PASS. Every figure below comes from the extracted layouts.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|---|
-| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 6.16 | 2.73 | 6.11 | 12.84 x 12.84 um (164.9 um2) |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms, 70 C) | <= 20 | 4.40 | 4.33 | 3.60 | 12.84 x 12.84 um (164.9 um2) |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | 12.84 x 169.73 um (2179.3 um2) |
 | signoff/tile.toml | sh_lin.range_mv (mV), column 7 | >= 250 | 544 | 317 | 757 | 205.44 x 182.57 um (37,507 um2) |
 | signoff/tile.toml | crosstalk.held_mv (mV, project row) | <= 0.5 | 0.014 | 0.009 | 0.012 | |
@@ -131,8 +153,8 @@ The tile of sixteen columns:
 ![tile layout](layout/tile.png)
 
 What is not met, and every part of the specification not built yet, stands in `signoff/pending`, which CI
-prints: the sixteen-column slice with shared row drivers, which is later work, and three open findings of the
-review on the model. The datasheet
+prints: three open findings of the review on the model, and a review deck (logic_seq) that still spaces its reads
+2 us apart, shorter than the 1.98 us read. The datasheet
 (`doc/datasheet.md`) gives the pins, the timing, the area and the model's predictions. The design-review findings,
 the corner crossings and the mismatch runs are in `doc/review.md`; design failures and their fixes are in
 `doc/failures.md`.

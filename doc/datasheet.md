@@ -148,8 +148,8 @@ restart after any gap longer than one frame.
 ### 3.4 Power-down
 
 Between reads PD is high: every bias except VBR goes to its off rail, the reference current's path opens and the
-row is deselected. VBR is held on its capacitance, so the taps deliver their current at the release. The column draws 0.18 to 2.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
-CDS output settles within 1 mV of its awake value in at most WAKE_MAX us, inside the 1.98 us read.
+row is deselected. VBR is held on its capacitance, so the taps deliver their current at the release. The column draws 0.21 to 3.1 nA from the supply in power-down at 70 C (section 5). From the release of PD, the
+CDS output settles within 1 mV of its awake value in at most 1.75 us, inside the 1.98 us read.
 
 ### 3.5 Sixteen-column slice
 
@@ -210,21 +210,21 @@ The run ended SIGNOFF PASS.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| CDS linear range | cds_lin.range_mv (mV) | >= 250 | 517 | 404 | 592 | extracted core |
-| CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.018 | 0.018 | 0.016 | extracted core |
-| static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 3.1 | 2.4 | 5.2 | extracted core |
-| CDS noise (estimate from .noise, each sample once) | cds_noise.vn_uv (uV rms) | <= 700 | 477 | 482 | 522 | extracted core |
+| CDS linear range | cds_lin.range_mv (mV) | >= 250 | 517 | 407 | 592 | extracted core |
+| CDS INL over 250 mV | cds_lin.inl_pct (% of 250 mV) | <= 1.0 | 0.015 | 0.013 | 0.015 | extracted core |
+| static difference error, 1 ms hold, 70 C | diff_static.err_mv (mV) | <= 20 | 2.1 | 1.6 | 3.0 | extracted core |
+| CDS noise (estimate from .noise, each sample once) | cds_noise.vn_uv (uV rms) | <= 700 | 523 | 517 | 582 | extracted core |
 | motion flag set, change >= 60 mV | motion.missed (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
 | motion flag clear, change <= 10 mV | motion.false_flags (reads, 10 seeds) | 0 | 0 | 0 | 0 | extracted core |
-| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.44 | 1.44 | 1.44 | extracted core |
-| active power | power.active_uw (uW) | <= 300 | 98.7 | - | - | extracted core |
+| settling from power-down release to 1 mV | wake.settle_us (us) | <= 2.0 | 1.75 | 1.74 | 1.74 | extracted core |
+| active power | power.active_uw (uW) | <= 300 | 118.9 | - | - | extracted core |
 | full row read in both modes | row.errors (checks) | 0 | 0 | 0 | 0 | extracted core |
 | OTA phase margin, worse loop | ota_loop.pm_deg (deg) | >= 60 | 101.7 | 110.0 | 97.5 | schematic |
-| model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.223 | 0.115 | 0.211 | model and extracted core |
-| static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 7.9 | 3.4 | 14.9 | extracted core |
-| power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.33 | 0.18 | 2.08 | extracted core |
+| model CDS gain against the transistors | model_gain.err_pct (%) | <= 2.0 | 0.183 | 0.108 | 0.244 | model and extracted core |
+| static difference error, 10 ms hold, 70 C (stretch) | diff_long.err_mv (mV) | <= 20 | 8.8 | 3.2 | 16.3 | extracted core |
+| power-down supply current, 70 C (stretch) | pd_leak.idd_na (nA) | <= 20 | 0.42 | 0.21 | 3.09 | extracted core |
 
-Every row above comes from that one run, on the resized OTA and differencing stage and the drawn photodiode.
+Every row above comes from that one run, on the bias taps, the row driver sized for sixteen pixels and the read with its 15 wake ticks. The noise rose from 477 / 482 / 522 uV, mostly through the bias taps' noise (failures record, entry 45).
 
 The noise row is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
 the bench integrates .noise from 1 kHz to 10 GHz in three static configurations of the column and counts each
@@ -233,11 +233,11 @@ hold is inside its .noise, so no kT/C is added on top. The terms are given below
 
 | term | what is sampled | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| hold1 | H1 while S1 tracks (pixel follower, sink, bias, switch), through follower 1 | 251 | 269 | 272 |
-| hold2 | H2 while S2 tracks, through follower 2 | 252 | 270 | 274 |
-| frozen | charge on the summing node when AZ's feedback switch opens, NG V(INN) - G V(CSB) - (G/2) V(CFB) | 211 | 191 | 236 |
-| amp | VOUT in amplify, continuous (OTA, follower 2, switches) | 239 | 227 | 263 |
-| total | | 477 | 483 | 523 |
+| hold1 | H1 while S1 tracks (pixel follower, sink, bias, switch), through follower 1 | 277 | 287 | 307 |
+| hold2 | H2 while S2 tracks, through follower 2 | 278 | 288 | 308 |
+| frozen | charge on the summing node when AZ's feedback switch opens, NG V(INN) - G V(CSB) - (G/2) V(CFB) | 230 | 208 | 260 |
+| amp | VOUT in amplify, continuous (OTA, follower 2, switches) | 257 | 243 | 287 |
+| total | | 523 | 517 | 582 |
 
 The noise gain NG is measured from VCM to VOUT in amplify (3.011 / 3.009 / 3.013) and the signal gain G from OUT2
 to VOUT (1.996). No credit is taken for correlated samples inside the band: the pixel follower's flicker in the two
@@ -246,7 +246,7 @@ correlated double sampling and the autozero remove part of each. Below 1 kHz eve
 than 1.1 us apart and is left out. A transient with seeded white sources in the autozero loop left 0.95 times the
 frozen term that .noise predicts for the same sources, over 60 frozen samples at tt (frozen_tran, design-review
 table, section 6). Active power
-is specified at tt only; the OTA draws about 32 uA of the column's 54.8 uA.
+is specified at tt only; the OTA draws about 32 uA of the column's 66 uA, and bias_ref's four reference copies 8 uA.
 
 The sequencer's rows come from the same run.
 
@@ -255,8 +255,8 @@ The sequencer's rows come from the same run.
 | self-checking bench against its reference model | seq_bench.failures (checks) | 0 | 0 | RTL (Icarus) |
 | outputs unknown after reset | seq_reset.unknown_outputs | 0 | 0 | RTL (Icarus) |
 | flush, mask and restart rule over 128 rows | seq_restart.failures (checks) | 0 | 0 | RTL (Icarus) |
-| worst slack at the slow corner, 5 % derate | seq_flow.slack_slow_ns (ns) | >= 0 | 0.943 (hold) | flow |
-| worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.133 (hold) | flow |
+| worst slack at the slow corner, 5 % derate | seq_flow.slack_slow_ns (ns) | >= 0 | 0.944 (hold) | flow |
+| worst slack at the fast corner, 5 % derate | seq_flow.slack_fast_ns (ns) | >= 0 | 0.132 (hold) | flow |
 | routing violations | seq_flow.violations | 0 | 0 | flow |
 
 The slice's rows come from `signoff run signoff/slice.toml` on this machine (slice_row at each corner, SIGNOFF
@@ -271,7 +271,17 @@ later read of the same light with the slice held awake.
 | the victim's difference, both neighbours moving | slice_row victim_diff_mv (mV) | 20 (check) | -0.05 | 0.13 | -0.30 | extracted core |
 | largest threshold move at the decision | slice_row vth_move_mv (mV) | 1 (check) | 0.170 | 0.167 | 0.229 | extracted core |
 
-SLICE_POWER_TEXT
+With all sixteen columns whole (`make slice-full`, design-review table, section 8) the slice draws 896 / 882 /
+905 uA over a woken normal read at tt / ss_cold / ff_hot, 1.61 mW at tt or about 101 uW a column, and 7.6 / 6.5 /
+22.7 nA at 27 / 0 / 70 C in power-down (10 to 18 us after the PD, so the caps' last settling is still in it; the
+bench's 2 uA bias current returns to VDD in power-down and is not counted). Every check held on every column,
+and the victim's output and settling agree with slice_row's within 0.15 mV and 0.001 us, which validates the
+lumping; that run gave no settle_us, as the four dimmest columns' woken reads ended 1.0 to 3.3 mV from their awake
+reads (section 8 of the design-review table). The RST_B ramp kicks FD by 18.5 / 14.8 / 21.3 mV at tt / ss_cold /
+ff_hot with sixteen pixels on the line, within 0.02 mV of the single column with row_load (row_line, extracted
+pixel). The sequencer's clock may run from 40 to 60 MHz: the row bench passes at 40, 45, 50, 55 and 60 MHz at
+the three corners, and VOUT moves by at most 0.068 mV from CMP to the fall of AMP (60 MHz, ss_cold), inside the
+bench's 0.1 mV (`make clock-sweep`, extracted core).
 
 The layout coupling between columns is not in these runs, since each cell is extracted alone; the tile's crosstalk
 row below covers it.
@@ -283,7 +293,7 @@ S/H's locked row on column 7 of the tile and a crosstalk row of the project's ow
 
 | configuration | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 6.16 | 2.73 | 6.11 | extracted pixel |
+| signoff/pixel.toml | pixel_hold.err_mv (mV, 1 ms hold, 70 C) | <= 20 | 4.40 | 4.33 | 3.60 | extracted pixel |
 | signoff/sh.toml | sh_lin.range_mv (mV) | >= 250 | 544 | 316 | 757 | extracted S/H |
 | signoff/tile.toml | sh_lin.range_mv (mV), column 7, every other column on the opposite ramp | >= 250 | 544 | 317 | 757 | extracted tile |
 | signoff/tile.toml | crosstalk.held_mv (mV), column 7's held values for a 0.5 V step of columns 6 and 8 during S2 | <= 0.5 | 0.014 | 0.009 | 0.012 | extracted tile |
@@ -401,7 +411,7 @@ specification (limit 2 %), in the run of section 5.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| model_gain.err_pct (%) | 0.223 | 0.115 | 0.211 | model against the extracted core |
+| model_gain.err_pct (%) | 0.223 | 0.183 | 0.108 | 0.244 |
 | FD droop over 1 ms at 70 C from VDD - 0.02 / - 0.3 / - 0.6 V, model (mV) | -2.11 / -0.53 / -0.52 | -1.80 / -0.42 / -0.42 | -2.49 / -0.66 / -0.65 | model |
 | the same, floating FD of the extracted pixel (mV) | -2.13 / -0.54 / -0.53 | -1.82 / -0.43 / -0.43 | -2.51 / -0.68 / -0.67 | extracted pixel |
 
@@ -425,10 +435,17 @@ read leaves the follower's fitted span and the linear range, which the model doe
 ### 7.3 Predictions over long records
 
 The records below run on the model with the parameters of section 7.1 (`make records`, seed 1, log in
-build/records/records.log). Each uses fixed seeds and counts of draws.
+build/records/records.log). Each uses fixed seeds and counts of draws. They and the curves of section 8 were made on the previous release's
+parameters (model/params) and were not rerun after the slice's changes to the bias, the row driver and the
+read's timing; model_gain refits the parameters at each corner in CI (section 5).
 
 Column fixed-pattern noise comes from the S/H pair's offset over 10^5 drawn columns. The thresholds' spread adds
 the two comparators' offsets, referred to COL through the chain's gain.
+
+The sixteen whole columns of the slice under three fixed mismatch seeds at tt give a column FPN of 2.04 mV rms
+at COL at both light levels, with a spread of about 0.21 mV that 48 columns allow (`make slice-fpn`, extracted
+pixel and S/H, design-review table, section 8), against the model's 2.16 mV below. The model is not fitted to
+that run.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -479,8 +496,10 @@ state, extracted core):
 ![CDS transfer and INL](cds_transfer.png)
 
 The settling of a normal read from power-down release, against an awake twin column reading the same scene
-(wake, extracted core). The released column is within 1 mV of its twin from about 0.4 us after release; the
-settling time of the row, 1.45 to 1.50 us, is that of the read itself.
+(wake, extracted core). The plot comes from the run of the previous release, before the read gained its 15 wake
+ticks and the column its bias tap: there the released column was within 1 mV of its twin from about 0.4 us after
+release, and the settling time, 1.45 to 1.50 us, was that of the read itself. This release settles in 1.74 to
+1.75 us (section 5), 0.30 us later with the read.
 
 ![wake settling](wake.png)
 

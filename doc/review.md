@@ -259,12 +259,32 @@ both benches drive their own timing.
 | R4-11 | slice_row's cost in CI, with KLU | 6 to 10 min a corner on a loaded 8-core machine; on the same deck KLU took 5 min 40 s against 9 min 53 s with the default solver, with figures within 37 uV at VOUT and 0.003 us of settle_us (tt, before the wake ticks) | slice run; a KLU copy of the deck (review) | met; KLU kept |
 | R4-13 | RST_B at the rise of TX in the difference read against the reset PMOS's working level (its 10 pA point), sixteen extracted pixels on the line | working level 1.357 / 1.099 / 1.654 V and 1.273 V at ss, 70 C; RST_B 1.812 / 1.439 / 2.069 V and 1.473 V (slice), 1.649 / 1.277 / 1.889 V and 1.314 V (single column with row_load); the old ramp gave 0.56 V at ss_cold | row_line tt, ss_cold, ff_hot and ss at 70 C (review, extracted pixel) | met |
 | R5-1 | FD kick (largest FD - VDD after the reset) in the single column with row_load and in the slice | 18.52 / 18.52, 14.83 / 14.82, 21.29 / 21.27 mV at tt, ss_cold, ff_hot (within 0.02 mV); in pixel_hold 21.1 / 18.0 / 23.5 mV with RST_B at TX 1.61 / 1.28 / 1.88 V | row_line (review); pixel_hold (signoff/pixel.toml) | met, under 25 mV |
-| R5-2 | lumping: the victim's VOUT and settle_us, all sixteen columns whole against slice_row, both at nominal | SLICE_FULL_LUMP | make slice-full | SLICE_FULL_STATUS |
+| R5-2 | lumping: the victim's VOUT and settle_us, all sixteen columns whole against slice_row, both at nominal | VOUT 0.799898 / 0.800270 / 0.799266 V against 0.799908 / 0.800258 / 0.799418 V (within 0.010 / 0.012 / 0.152 mV); column 14's settle_us 1.7532 / 1.7427 / 1.7559 us against 1.7532 / 1.7429 / 1.7557 us (within 0.001 us) | make slice-full against the slice run (extracted pixel and S/H) | met |
 | R5-3 | the awake reference is a later read of the same light in the same deck, the slice's PD held low by the bench from inside the woken read to the end of the reference read; a read after a flush is kept out of the comparison | the reference read agrees with an awake read one frame earlier within 0.12 mV of CDS at ss_cold, the photodiode's lag between two reads | slice run; a copy with both reads awake (review) | met |
 | R5-4 | the difference read: every column's line moves 100 mV or more but the victim's, flags exactly on the moved full columns, the victim's error, the largest threshold move at the decision | smallest move 174.6 / 129.9 / 208.8 mV, victim's line 0.07 / 0.13 / 0.10 mV; victim's difference -0.05 / +0.13 / -0.30 mV; moved bits exactly 13 and 15; thresholds move 0.170 / 0.167 / 0.229 mV (three latches firing) | slice run | met |
 | R5-5 | the plan's ramp corrected; the starve sized for the lowest ff_hot kick that reaches the working level at ss_cold and at ss, 70 C | W/L = 1.4/20 um, no ramp MIM (failures record, entries 46 to 48) | row_line (review) | met |
 | R5-6 | read benches sample VOUT at CMP (difference) or at the fall of AMP (normal) and the motion result at the PD that ends a read; the row bench at 40, 45, 50, 55 and 60 MHz at the three corners | 0 failed checks in all fifteen runs; VOUT moves from CMP to the fall of AMP by at most 0.010 / 0.017 / 0.024 / 0.035 / 0.068 mV at 40 / 45 / 50 / 55 / 60 MHz over the three corners (ss_cold the worst at 60 MHz), against the bench's 0.1 mV | make clock-sweep (extracted core) | met from 40 to 60 MHz |
 
-SLICE_FULL_TEXT
+`make slice-full` ran the slice_row scene with all sixteen columns whole at the three corners (build/slice, one
+run a corner, KLU). Every check of slice_row held on every column: errors = 0 at tt, ss_cold and ff_hot, flags
+exactly on the fifteen moved columns, the victim's difference -0.05 / +0.14 / -0.37 mV, and the thresholds moved
+0.158 / 0.138 / 0.236 mV at the decision with sixteen latches firing (limit 1 mV). The run gave no settle_us,
+which is a miss of that run: the woken read of columns 0 to 3, the four dimmest (1.0 to 1.6 pA a 1 ms frame), ends
+1.31 to 2.75 mV (tt), 1.01 to 1.70 mV (ss_cold) and 1.34 to 3.30 mV (ff_hot) from their awake read, and the
+difference falls steadily with the column's light, to within 0.5 mV from column 6 on. Columns 4 to 15 settle in
+1.69 to 1.76 us. The woken read is the second read after the flush and the awake read the third, so the
+photodiode's lag after the flush, largest at low light (D8 in section 1), differs between them; the slice_row scene
+keeps its whole columns at 3.6 to 4.0 pA, where this is under 0.4 mV. This reading of the cause was not checked by
+a run with more conditioning reads. The slice's supply current over the woken read R2 was 896 / 882 / 905 uA at
+tt / ss_cold / ff_hot (1.61 mW at tt for sixteen columns), and in power-down, 10 to 18 us after R1's PD, 7.6 /
+6.5 / 22.7 nA at 27 / 0 / 70 C; that window still holds the caps' last settling, and pd_leak takes its own window
+50 to 100 us after the PD.
 
-SLICE_FPN_TEXT
+`make slice-fpn` ran the sixteen whole columns at tt under three fixed mismatch seeds (`--samples 3`, build/slice/fpn),
+with the same light on every column and a normal read at two levels (about 45 and 185 mV of COL). Each column's
+offset is its CDS output referred to the column line less the swing on its own line, so the pixel's spread stays
+out. The sigma over the sixteen columns of each draw was 2.31 / 2.16 / 1.55 mV at the low level and 2.31 / 2.18 /
+1.56 mV at the high one; pooled over the three draws (45 degrees of freedom) the column FPN is 2.04 and 2.04 mV
+rms at COL, with a spread of about 0.21 mV (one sigma) that this sample size allows. The model's figure at tt, from
+the S/H pair's offset alone, is 2.16 mV rms (datasheet, section 7.3), inside that spread. The model is to be
+fitted to this run at the next step.
