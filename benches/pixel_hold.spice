@@ -19,7 +19,7 @@ ibias vdd ibias dc 2u
 
 * ---- row controls -------------------------------------------------------------
 * The run starts inside the flush, RST_B low with TX, S1 and S2 high, so the
-* operating point has no floating node. The sequencer's timing follows.
+* operating point has no floating node. The sequencer's timing follows, counted from the end of its 15 wake ticks.
 *   frame 0  flush       RST_B low 0-1.04 us, TX 0.80-0.96 us
 *   frames 1-3  normal   RST_B low 0.04-0.16 us, S1 0.20-0.56, TX 0.80-0.96, S2 0.96-1.28
 *   frame 4  difference  S1 0.20-0.56, RST_B low 0.58-0.68, TX 0.80-0.96, S2 0.96-1.28

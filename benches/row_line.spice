@@ -27,7 +27,7 @@ ibias vdd ibias dc 2u
 vpd   pd 0 0
 xbias ibias pd vbn vbnc vbp vbpc vdd 0 col_bias
 
-* ---- row controls: the sequencer's timing ------------------------------------------
+* ---- row controls: the sequencer's timing after its wake ticks ------------------
 * The run starts inside a flush, RST_B low with TX high, so the operating point
 * has no floating node.
 *   0     flush       RST_B low 0-1.04 us, TX 0.80-0.96 us

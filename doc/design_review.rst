@@ -156,8 +156,10 @@ runs are in the design-review table, section 8.
      - with sixteen pixels on RST_B the old ramp reaches 0.27 V at TX at
        ss_cold, so the reset is still on when the charge moves
      - high
-     - S1 ends at 0.56 us and the difference-mode reset is 0.58-0.68 us, 120
-       ns before TX; the starve is a W/L = 1.4/20 um PMOS with no ramp MIM
+     - S1 ends two ticks earlier and the difference-mode reset runs 120 ns
+       before TX (0.86 us and 0.88-0.98 us from the PD release, after the 15
+       wake ticks that the slice's wake added); the starve is a W/L = 1.4/20
+       um PMOS with no ramp MIM
      - row_line at three corners and at ss, 70 C: RST_B at TX against the
        reset PMOS's working level
    * - R5-1

@@ -350,7 +350,9 @@ wiring.
 | pixel | 164.9 (12.84 x 12.84 um), one of 128 rows | extracted layout |
 | sh | 2179.3 at the pitch (12.84 x 169.73 um); 2267.6 as a cell alone | extracted layout |
 | tile of sixteen columns (a row of pixels over the S/H cells) | 37,507 at the pitch (205.44 x 182.57 um); 37,602 as a cell | extracted layout |
-| seq | 3743.6 (core; 1582.8 of standard cells at 30 % utilisation, die 4252.3) | routed layout (OpenROAD flow, sky130hd) |
+| seq, with the sixteen-column flag vector | 6458.7 (core; 3194.3 of standard cells at 30 % utilisation, die 7174.9), one a slice | routed layout (OpenROAD flow, sky130hd) |
+| bias_ref, and a column's tap | about 1140 for bias_ref (570 of devices, most of it its 1 pF MIM), one a slice; about 20 a tap (estimate) | schematic devices |
+| slice's reference decoupling | about 4000 (five 20 x 20 um MIMs, 2000 of devices), one set a slice (estimate) | schematic devices |
 | sc_diff | about 1300 (estimate, its nine standard cells at their footprints) | schematic devices |
 | window | about 2600 (estimate, of which the two 1 pF threshold decoupling MIMs take 970 um2 of devices) | schematic devices |
 | col_bias, col_sink | about 470 (estimate) | schematic devices |

@@ -139,6 +139,12 @@ at 580 s and its faults at 101 s, and `signoff run signoff/tile.toml` at 72 s of
 LVS. Its figures were those of the full local run that the README and the datasheet quote. The per-bench times
 below are those of the earlier run.
 
+With the slice, the bias taps, the row driver for sixteen pixels and the 1.98 us read, `.ci/run` on a clean clone
+with an empty HOME took CI2_WALL of wall time on this machine with nothing else running (CI2_CPU s of CPU, user
+and system), with the column's spec rows at CI2_COL s and the slice's three slice_row runs, side by side, at CI2_SLICE s.
+A first run of the same release beside three other simulations took 28 min 22 s (8,977 s of CPU, the column's
+spec rows at 927 s and the slice's at 480 s). Its figures are the ones that the README and the datasheet quote.
+
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | cds_lin (12 levels, 37 reads) | 440 s | 478 s | 459 s |
