@@ -11,7 +11,9 @@ Every block is at transistor level in ngspice on the kit's devices, and a System
 co-simulated through d_cosim and Verilator. The pixel and the dual sample-and-hold are drawn in Magic at a column
 pitch of 12.84 um, and every column bench simulates their extracted layouts. A Python model of the column
 (`model/column.py`), fitted from block runs at each corner, predicts the fixed-pattern noise, the detection rate
-and the longest frame interval over long frame records. The datasheet is `doc/datasheet.md`.
+and the longest frame interval over long frame records. Sixteen columns form a slice that shares one row driver,
+one bias reference, the references and the sequencer, and the slice is signed off at transistor level on a
+configuration of its own. The datasheet is `doc/datasheet.md`.
 
 ## 1. Block diagram
 
