@@ -140,10 +140,13 @@ LVS. Its figures were those of the full local run that the README and the datash
 below are those of the earlier run.
 
 With the slice, the bias taps, the row driver for sixteen pixels and the 1.98 us read, `.ci/run` on a clean clone
-with an empty HOME took CI2_WALL of wall time on this machine with nothing else running (CI2_CPU s of CPU, user
-and system), with the column's spec rows at CI2_COL s and the slice's three slice_row runs, side by side, at CI2_SLICE s.
+with an empty HOME took 29 min 34 s of wall time on this machine with nothing else running (9,350 s of CPU, user
+and system), with the column's spec rows at 944 s and the slice's three slice_row runs, side by side, at 504 s.
 A first run of the same release beside three other simulations took 28 min 22 s (8,977 s of CPU, the column's
 spec rows at 927 s and the slice's at 480 s). Its figures are the ones that the README and the datasheet quote.
+CI's CPU has doubled against the 4,470 s before the slice: the slice's rows add about 1,500 s and the column's
+rows take longer than before (944 s against 580 s of wall time). On two cores of a machine 2.6 times slower this
+would come near 200 minutes, past CI's 120-minute limit; the cost is not yet paid back elsewhere.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
