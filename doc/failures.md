@@ -372,3 +372,11 @@ sequencer wakes the column for 15 ticks (0.30 us) with the row selected before t
 1.98 us. The woken read is now 0.20 to 0.30 mV from the awake one at ss_cold, and slice_wake is 1.753 / 1.749 /
 1.756 us at tt / ss_cold / ff_hot (slice_row). The single column's wake bench had shown its woken read within 3 uV of
 its awake twin at ss_cold before the fix, so it did not see this.
+
+## 50. Benches that held the old read's times (benches)
+When the read grew to 1.98 us, the benches that still carried fixed times of the 1.68 us read failed. The motion
+bench's calibration samplers tracked COL at 1.22 to 1.28 us, now inside TX, and 13 of its 30 seeded runs gave no
+figure in the first CI run; the wake and power benches looked for PD's release 1.5 us before S2 fell, now 1.58 us,
+and found none. Fix: the samplers track 1.52 to 1.58 us, and the search starts 1.9 us before S2 falls. The same
+CI run showed that the motion bench took a wake output of -3e-10 V for a missing sample; a missing sample is now
+its -1 marker only. The sampling markers of every read bench now come from the sequencer's own edges.
