@@ -56,9 +56,9 @@ array and drive lines that run over the sixteen pitches (205 um).
                                    column_unit 0   column_unit 1   ...   column_unit 15  (FLAG 0..15 ─► flag[15:0])
 ```
 
-The sequencer reports which columns moved (moved[15:0], after the flush and mask rule) and their OR (wake). Each
-read begins with 15 ticks (0.30 us) in which the row is selected and the biases settle, so that a read woken from
-power-down matches a read of an awake slice.
+The sequencer reports each column's FLAG at the last read (moved[15:0], after the flush and mask rule; a normal
+read clears it) and their OR (wake). Each read begins with 15 ticks (0.30 us) in which the row is selected and the
+biases settle, so that a read woken from power-down matches a read of an awake slice.
 
 ## 2. Results
 

@@ -74,7 +74,7 @@ The sequencer (rtl/seq.sv) has the pins below. Its outputs drive the column's co
 | flag[15:0] | input | FLAG from the window comparator of each column (bit i from column i) |
 | pd, sel, rst_b, tx, s1, s2, az, amp, cmp | output | column controls |
 | mode_q | output | mode of the read in progress |
-| moved[15:0] | output | FLAG of each column at the last difference read, masked after a restart |
+| moved[15:0] | output | FLAG of each column at the last read, taken as AMP ends; a normal read, a masked read and a restart clear it |
 | wake | output | OR of moved[15:0], registered with it |
 | busy | output | a read is in progress |
 
@@ -140,10 +140,12 @@ difference rows of section 5 are specified at. The clock may be stopped between 
 
 After rst_n, and after each restart pulse, every read is a flush row (RST_B low across TX, no sampling, FLAG
 ignored) until the frame input has been seen twice, so the first whole frame after the restart is flushed. The two
-frames after it are read normally with every moved bit held at 0, because their difference reads compare against
-an FD that has not yet received two equal transfers. From the third frame on, each moved bit carries its column's
-FLAG, and wake is set when any column moved. A restart inside a frame starts the rule again. A host should pulse
-restart after any gap longer than one frame.
+frames after it are read normally with every moved bit held at 0, because their difference reads compare against an
+FD that has not yet received two equal transfers. From the third frame on, a difference read sets each moved bit to
+its column's FLAG, and wake is set when any column moved. Each read replaces moved[15:0] and wake as its AMP phase
+ends (1.96 us from the release of power-down), and a normal read clears them, so a host takes them after each
+difference read, before the next read ends its AMP phase. A restart inside a frame starts the rule again. A host
+should pulse restart after any gap longer than one frame.
 
 ### 3.4 Power-down
 
@@ -163,7 +165,7 @@ that they drive runs over the sixteen pitches (205 um). The table below gives ea
 | bias | one bias_ref sets the gate line VBR from IBIAS; each column's 3/3 PMOS tap on VBR feeds that column's col_bias. VBR is held on its gates and a 1 pF MIM through power-down |
 | references | VCM, VREF_CDS, VREF_DIF, VTH_HI and VTH_LO each come in through 1 kOhm and are decoupled once per slice by a 20 x 20 um MIM (about 0.8 pF), besides each window's own 1 pF on both thresholds |
 | controls | S1, S2, AZ, AMP, CMP, MODE and PD run from the sequencer to a kit buffer in each column |
-| sequencer | flag[15:0] from the sixteen windows; moved[15:0] and wake after the flush and mask rule |
+| sequencer | flag[15:0] from the sixteen windows; moved[15:0] and wake after the flush and mask rule, replaced by each read |
 
 The slice's pins are the column's, with PDN, VOUT, FLAG and COL once for each column (PDN0 to PDN15 and so on).
 The slice's figures are in section 5.
@@ -176,7 +178,7 @@ value before the reset (its Figure 4). This design differs in the points below.
 
 | point | original | this design |
 |---|---|---|
-| photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | non-pinned n+ photodiode on the substrate behind a transfer transistor (TX pulsed 0.80 to 0.96 us), drawn in the pixel with a MIM on its node; in simulation the light is a current source |
+| photosite | photogate, charge moved to FD by pulsing the gate, transfer gate held at 1.25 V | non-pinned n+ photodiode on the substrate behind a transfer transistor (TX pulsed 1.10 to 1.26 us, section 3.1), drawn in the pixel with a MIM on its node; in simulation the light is a current source |
 | supply and swing | 5 V and 3.3 V | 1.8 V (1.62 to 1.98 V): a PMOS hard reset to VDD, COL at reset at most 0.62 V at ss_cold and a sink down to 0.25 V leave at least 405 mV of linear range (section 5) |
 | hold buffers | a source follower after each hold capacitor, then a column decoder (its Figure 3) | PMOS lvt followers in their own n-wells, so that the hold level plus a follower's Vsg stays under VDD at 1.62 V |
 | difference output | the selected column's two held values into one differential amplifier | a switched-capacitor stage of gain 2 around one OTA in every column, with a window comparator and a sequencer |
